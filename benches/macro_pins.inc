@@ -1,0 +1,95 @@
+* ----------------------------------------------------------------------------
+* macro_pins.inc    Macro instance with pin drivers and loads
+* ----------------------------------------------------------------------------
+* Every input is driven from its source node s_<pin> through a kit buffer on
+* the bench supply, and every output is loaded by a kit buffer and 10 fF.
+* The bench supply VDRV is kept apart from VDD so that the macro's own
+* current is measured alone.
+
+.include spice/lavregbank.spice
+
+* ============================================================================
+* Supplies
+* ============================================================================
+VVDD   VDD   0 {vdd}
+VVDRV  VDRV  0 {vdd}
+
+* ============================================================================
+* Macro
+* ============================================================================
+XDUT clk re ra3 ra2 ra1 ra0 we wa3 wa2 wa1 wa0
++ wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0
++ speed sleep
++ rd15 rd14 rd13 rd12 rd11 rd10 rd9 rd8 rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0
++ ready VDD 0 lavregbank
+
+* ============================================================================
+* Input drivers
+* ============================================================================
+XBCLK   clk   s_clk   VDRV 0 sg13g2_buf_2
+XBRE    re    s_re    VDRV 0 sg13g2_buf_2
+XBRA3   ra3   s_ra3   VDRV 0 sg13g2_buf_2
+XBRA2   ra2   s_ra2   VDRV 0 sg13g2_buf_2
+XBRA1   ra1   s_ra1   VDRV 0 sg13g2_buf_2
+XBRA0   ra0   s_ra0   VDRV 0 sg13g2_buf_2
+XBWE    we    s_we    VDRV 0 sg13g2_buf_2
+XBWA3   wa3   s_wa3   VDRV 0 sg13g2_buf_2
+XBWA2   wa2   s_wa2   VDRV 0 sg13g2_buf_2
+XBWA1   wa1   s_wa1   VDRV 0 sg13g2_buf_2
+XBWA0   wa0   s_wa0   VDRV 0 sg13g2_buf_2
+XBWD15  wd15  s_wd15  VDRV 0 sg13g2_buf_2
+XBWD14  wd14  s_wd14  VDRV 0 sg13g2_buf_2
+XBWD13  wd13  s_wd13  VDRV 0 sg13g2_buf_2
+XBWD12  wd12  s_wd12  VDRV 0 sg13g2_buf_2
+XBWD11  wd11  s_wd11  VDRV 0 sg13g2_buf_2
+XBWD10  wd10  s_wd10  VDRV 0 sg13g2_buf_2
+XBWD9   wd9   s_wd9   VDRV 0 sg13g2_buf_2
+XBWD8   wd8   s_wd8   VDRV 0 sg13g2_buf_2
+XBWD7   wd7   s_wd7   VDRV 0 sg13g2_buf_2
+XBWD6   wd6   s_wd6   VDRV 0 sg13g2_buf_2
+XBWD5   wd5   s_wd5   VDRV 0 sg13g2_buf_2
+XBWD4   wd4   s_wd4   VDRV 0 sg13g2_buf_2
+XBWD3   wd3   s_wd3   VDRV 0 sg13g2_buf_2
+XBWD2   wd2   s_wd2   VDRV 0 sg13g2_buf_2
+XBWD1   wd1   s_wd1   VDRV 0 sg13g2_buf_2
+XBWD0   wd0   s_wd0   VDRV 0 sg13g2_buf_2
+XBSPEED speed s_speed VDRV 0 sg13g2_buf_2
+XBSLEEP sleep s_sleep VDRV 0 sg13g2_buf_2
+
+* ============================================================================
+* Output loads
+* ============================================================================
+XLRD15 l_rd15 rd15 VDRV 0 sg13g2_buf_2
+XLRD14 l_rd14 rd14 VDRV 0 sg13g2_buf_2
+XLRD13 l_rd13 rd13 VDRV 0 sg13g2_buf_2
+XLRD12 l_rd12 rd12 VDRV 0 sg13g2_buf_2
+XLRD11 l_rd11 rd11 VDRV 0 sg13g2_buf_2
+XLRD10 l_rd10 rd10 VDRV 0 sg13g2_buf_2
+XLRD9  l_rd9  rd9  VDRV 0 sg13g2_buf_2
+XLRD8  l_rd8  rd8  VDRV 0 sg13g2_buf_2
+XLRD7  l_rd7  rd7  VDRV 0 sg13g2_buf_2
+XLRD6  l_rd6  rd6  VDRV 0 sg13g2_buf_2
+XLRD5  l_rd5  rd5  VDRV 0 sg13g2_buf_2
+XLRD4  l_rd4  rd4  VDRV 0 sg13g2_buf_2
+XLRD3  l_rd3  rd3  VDRV 0 sg13g2_buf_2
+XLRD2  l_rd2  rd2  VDRV 0 sg13g2_buf_2
+XLRD1  l_rd1  rd1  VDRV 0 sg13g2_buf_2
+XLRD0  l_rd0  rd0  VDRV 0 sg13g2_buf_2
+XLREADY l_ready ready VDRV 0 sg13g2_buf_2
+CRD15 rd15 0 10f
+CRD14 rd14 0 10f
+CRD13 rd13 0 10f
+CRD12 rd12 0 10f
+CRD11 rd11 0 10f
+CRD10 rd10 0 10f
+CRD9  rd9  0 10f
+CRD8  rd8  0 10f
+CRD7  rd7  0 10f
+CRD6  rd6  0 10f
+CRD5  rd5  0 10f
+CRD4  rd4  0 10f
+CRD3  rd3  0 10f
+CRD2  rd2  0 10f
+CRD1  rd1  0 10f
+CRD0  rd0  0 10f
+CREADY ready 0 10f

@@ -1,0 +1,174 @@
+# ----------------------------------------------------------------------------
+# test_measure.py    Known-answer tests of the bench measurements
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
+
+VDD = 1.2
+PERIOD = 10e-9
+STEP = 10e-12
+WORD = measure.FARROW_WORD
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+# ============================================================================
+# Synthetic bench
+# ============================================================================
+
+def level(bit):
+    return VDD if bit else 0.0
+
+
+def step(t, moment, before, after, edge=50e-12):
+    if t <= moment:
+        return before
+    if t >= moment + edge:
+        return after
+    return before + (after - before) * (t - moment) / edge
+
+
+def farrow_waves(path, access_rise=1.5e-9, access_fall=1.5e-9, corrupt_bit=None, sleep_fall=None):
+    """Edges at 10, 20, 30, 40 ns as in farrow; RD follows after the given access."""
+    rows = {1: (0, 15, WORD), 2: (15, 0, WORD), 3: (0, 15, WORD ^ 0xFFFF), 4: (15, None, None)}
+    truth = {1: WORD ^ 0xFFFF, 2: WORD, 3: WORD, 4: WORD ^ 0xFFFF}
+    names = ["clk", "re", "we", "sleep", "ready", "lclk"]
+    names += [f"ra{i}" for i in range(4)] + [f"wa{i}" for i in range(4)]
+    names += [f"wd{i}" for i in range(16)] + [f"rd{i}" for i in range(16)] + [f"so{i}" for i in range(16)]
+    end = 5 * PERIOD
+    lines = ["time " + " ".join(f"v({name})" for name in names)]
+    t = 0.0
+    while t <= end + STEP / 2:
+        edge_index = int(t // PERIOD)
+        phase = t - edge_index * PERIOD
+        values = {"clk": level(phase >= 0 and edge_index >= 1 and phase < PERIOD / 2)}
+        cycle = int((t + PERIOD / 2) // PERIOD)
+        read_row, write_row, data = rows.get(cycle, (None, None, None))
+        values["re"] = level(cycle in rows)
+        values["we"] = level(write_row is not None)
+        for i in range(4):
+            values[f"ra{i}"] = level(read_row is not None and read_row >> i & 1)
+            values[f"wa{i}"] = level(write_row is not None and write_row >> i & 1)
+        for i in range(16):
+            values[f"wd{i}"] = level(data is not None and data >> i & 1)
+        values["sleep"] = step(t, 0.1e-9, VDD, 0.0) if sleep_fall is None else step(t, sleep_fall, VDD, 0.0)
+        values["ready"] = step(t, 6e-9, 0.0, VDD)
+        values["lclk"] = 0.0
+        for edge in range(1, 5):
+            opened = edge * PERIOD + 1.0e-9
+            values["lclk"] = max(values["lclk"], step(t, opened, 0, VDD) - step(t, opened + 0.2e-9, 0, VDD))
+        for bit in range(16):
+            value = 0.0
+            so = 0.0
+            for edge in range(1, 5):
+                word = truth[edge]
+                if bit == corrupt_bit and edge == 2:
+                    word ^= 1 << bit
+                want = word >> bit & 1
+                moment = edge * PERIOD + (access_rise if want else access_fall)
+                if t >= edge * PERIOD + 0.5e-9:
+                    so = level(want)
+                value = step(t, moment, value, level(want))
+            values[f"rd{bit}"] = value
+            values[f"so{bit}"] = so
+        lines.append(f"{t:.6e} " + " ".join(f"{values[name]:.6e}" for name in names))
+        t += STEP
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def figures_of(path, bench="farrow", extra=()):
+    import io
+    from contextlib import redirect_stdout
+    buffer = io.StringIO()
+    with redirect_stdout(buffer):
+        code = measure.main([bench, "--waves", path, "--vdd", str(VDD), "--speed", "1", *extra])
+    assert code == 0
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in buffer.getvalue().splitlines()}
+
+
+# ============================================================================
+# Crossings
+# ============================================================================
+
+def test_crossing_of_a_ramp():
+    times = [0.0, 1e-9, 2e-9]
+    values = [0.0, 1.2, 0.0]
+    assert measure.crossings(times, values, 0.6, "rise") == pytest.approx([0.5e-9])
+    assert measure.crossings(times, values, 0.6, "fall") == pytest.approx([1.5e-9])
+    assert measure.crossings(times, values, 0.3, "either") == pytest.approx([0.25e-9, 1.75e-9])
+
+
+def test_interpolate_outside_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.interpolate([0.0, 1.0], [0.0, 1.0], 2.0)
+
+
+# ============================================================================
+# Reads and access
+# ============================================================================
+
+def test_farrow_known_access(tmp_path):
+    figures = figures_of(farrow_waves(tmp_path / "w.txt"))
+    assert figures["bits_ok"] == 32
+    assert figures["t_access_ns"] == pytest.approx(1.5 + 0.025, abs=0.02)
+    assert figures["so_hold_fails"] == 0
+
+
+@pytest.mark.parametrize("rise, fall", [(1.2e-9, 2.4e-9), (2.4e-9, 1.2e-9)])
+def test_access_takes_the_slower_edge(tmp_path, rise, fall):
+    figures = figures_of(farrow_waves(tmp_path / "w.txt", rise, fall))
+    assert figures["t_access_ns"] == pytest.approx(2.4 + 0.025, abs=0.02)
+
+
+def test_wrong_bit_is_counted(tmp_path):
+    figures = figures_of(farrow_waves(tmp_path / "w.txt", corrupt_bit=5))
+    assert figures["bits_ok"] == 31
+
+
+def test_wake_time_and_ready_margin(tmp_path):
+    path = farrow_waves(tmp_path / "w.txt")
+    waves = measure.Waves(path)
+    records = measure.cycles(waves, VDD)
+    reads = measure.expected_reads(records, measure.preload_of("farrow", 0))
+    took, margin = measure.wake_time(waves, reads, VDD, PERIOD)
+    # first read at 10 ns, data at 11.5 ns + half the edge, SLEEP at 0.1 ns + half its edge
+    assert took == pytest.approx(11.525e-9 - 0.125e-9, abs=0.02e-9)
+    assert margin == pytest.approx(10e-9 - 6.025e-9, abs=0.02e-9)
+
+
+def test_checkerboard_words():
+    assert measure.checker(0, 0) == 0xAAAA
+    assert measure.checker(1, 0) == 0x5555
+    assert measure.checker(0, 1) == 0x5555
+
+
+def test_same_row_collision_is_refused():
+    records = [{"edge": 1e-9, "re": True, "we": True, "ra": 3, "wa": 3, "wd": 0}]
+    with pytest.raises(measure.MeasureError):
+        measure.expected_reads(records, {})
+
+
+# ============================================================================
+# Bad input
+# ============================================================================
+
+def test_missing_file_fails(tmp_path):
+    assert measure.main(["farrow", "--waves", str(tmp_path / "none.txt"), "--vdd", "1.2"]) == 2
+
+
+@pytest.mark.parametrize("name", ["waves_garbled.txt", "waves_short_row.txt"])
+def test_garbled_file_fails(name):
+    assert measure.main(["farrow", "--waves", os.path.join(CASES, name), "--vdd", "1.2"]) == 2
+
+
+def test_missing_signal_fails(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("time v(clk)\n0 0\n1e-9 1.2\n")
+    assert measure.main(["farrow", "--waves", str(path), "--vdd", "1.2"]) == 2
