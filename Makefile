@@ -12,11 +12,22 @@ CONFIG  := signoff/lavregbank.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlist stimulus sim test signoff clean
+.PHONY: all install netlist stimulus sim test clean
 all: logic netlist stimulus
 
 include make/logic.mk
 include make/tables.mk
+
+# ============================================================================
+# Tools
+# ============================================================================
+# ngspice, Yosys and signoff come with the machine and are only checked.
+install:
+	@command -v patch >/dev/null || { apt-get update -q && apt-get install -y -q patch; }
+	@for tool in ngspice yosys signoff patch; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "no ihp-sg13g2 under $(PDK_ROOT)" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib
 
 # ============================================================================
 # Generated netlists and stimulus

@@ -102,66 +102,66 @@ XOFF    sleep_off 0 vddp_off vdd_off 0 clamp_off iso_off pwrok_off ready_off lvr
 * ----------------------------------------------------------------------------
 * Analyses and figures
 * ----------------------------------------------------------------------------
-* The direct Newton start of the operating point diverges at ss_cold and
-* leaves gmin stepping nothing to work from, so it is skipped.
+* Start the operating point with gmin stepping. At ss_cold the default
+* direct start fails and so do the gmin and source stepping after it.
 .option noopiter
 
 .save v(vdd) v(sleep) v(vddp) v(rrbl) v(pwrok) v(clamp) v(iso) v(ready) i(vihdr)
-+ v(xdut.gate_main) v(xdut.gate_trickle) v(xdut.sleep_late) v(xdut.main_on) v(xdut.detect) v(xdut.set) v(xdut.pwrok_q) v(xloadr.pre_n) v(rrbl_r) v(xramp.sleep_int)
++ v(xdut.gate_main) v(xdut.gate_trickle)
 + v(vdd_ramp) v(sleep_r) v(pwrok_r) v(ready_r) v(vddp_main) i(vvddpo) i(vioff)
 
 .tran 20p 50n
 
 * static instances, read at the end of the run
-.meas tran r_main_ohm   find par('(v(vdd)-v(vddp_main))/10m') at=50n
-.meas tran i_off_ua     find par('i(vvddpo)*1e6') at=50n
-.meas tran i_off_vdd_ua find par('i(vioff)*1e6') at=50n
+.meas tran r_main_ohm        find par('(v(vdd)-v(vddp_main))/10m') at=50n
+.meas tran i_off_ua          find par('i(vvddpo)*1e6') at=50n
+.meas tran i_off_vdd_ua      find par('i(vioff)*1e6') at=50n
 
 * wake
-.meas tran t_wake       when v(sleep)=par('vdd/2') fall=1
-.meas tran t_trickle_on when v(xdut.gate_trickle)=par('vdd/2') fall=1
-.meas tran t_main_on    when v(xdut.gate_main)=par('vdd/2') fall=1
-.meas tran t_vddp90     when v(vddp)=par('0.9*vdd') rise=1
-.meas tran t_pwrok      when v(pwrok)=par('vdd/2') rise=1
-.meas tran t_clamp_off  when v(clamp)=par('vdd/2') fall=1
-.meas tran t_iso_off    when v(iso)=par('vdd/2') fall=1
-.meas tran t_ready      when v(ready)=par('vdd/2') rise=1
-.meas tran t_vddp90_ns  param='(t_vddp90-t_wake)*1e9'
-.meas tran t_ready_ns   param='(t_ready-t_wake)*1e9'
-.meas tran t_pwrok_ns   param='(t_pwrok-t_wake)*1e9'
-.meas tran t_main_delay_ns param='(t_main_on-t_trickle_on)*1e9'
-.meas tran t_release_ns param='(min(min(t_clamp_off,t_iso_off),t_ready)-t_pwrok)*1e9'
-.meas tran i_inrush     max i(vihdr) from=1n to=12n
-.meas tran i_inrush_ma  param='i_inrush*1e3'
+.meas tran t_wake            when v(sleep)=par('vdd/2') fall=1
+.meas tran t_trickle_on      when v(xdut.gate_trickle)=par('vdd/2') fall=1
+.meas tran t_main_on         when v(xdut.gate_main)=par('vdd/2') fall=1
+.meas tran t_vddp90          when v(vddp)=par('0.9*vdd') rise=1
+.meas tran t_pwrok           when v(pwrok)=par('vdd/2') rise=1
+.meas tran t_clamp_off       when v(clamp)=par('vdd/2') fall=1
+.meas tran t_iso_off         when v(iso)=par('vdd/2') fall=1
+.meas tran t_ready           when v(ready)=par('vdd/2') rise=1
+.meas tran t_vddp90_ns       param='(t_vddp90-t_wake)*1e9'
+.meas tran t_ready_ns        param='(t_ready-t_wake)*1e9'
+.meas tran t_pwrok_ns        param='(t_pwrok-t_wake)*1e9'
+.meas tran t_main_delay_ns   param='(t_main_on-t_trickle_on)*1e9'
+.meas tran t_release_ns      param='(min(min(t_clamp_off,t_iso_off),t_ready)-t_pwrok)*1e9'
+.meas tran i_inrush          max i(vihdr) from=1n to=12n
+.meas tran i_inrush_ma       param='i_inrush*1e3'
 
 * read-and-write cycles
-.meas tran vddp_min     min v(vddp) from=12n to=39n
-.meas tran vddp_avg     avg v(vddp) from=12n to=39n
-.meas tran pwrok_min    min v(pwrok) from=12n to=39n
-.meas tran ready_min    min v(ready) from=12n to=39n
-.meas tran vddp_droop_mv param='(vdd-vddp_min)*1e3'
-.meas tran pwrok_drop_mv param='(vdd-pwrok_min)*1e3'
-.meas tran ready_drop_mv param='(vdd-ready_min)*1e3'
-.meas tran q_cycles     integ i(vihdr) from=12n to=42n
-.meas tran p_cycles_mw  param='q_cycles*vdd/30n*1e3'
+.meas tran vddp_min          min v(vddp) from=12n to=39n
+.meas tran vddp_avg          avg v(vddp) from=12n to=39n
+.meas tran pwrok_min         min v(pwrok) from=12n to=39n
+.meas tran ready_min         min v(ready) from=12n to=39n
+.meas tran vddp_droop_mv     param='(vdd-vddp_min)*1e3'
+.meas tran pwrok_drop_mv     param='(vdd-pwrok_min)*1e3'
+.meas tran ready_drop_mv     param='(vdd-ready_min)*1e3'
+.meas tran q_cycles          integ i(vihdr) from=12n to=42n
+.meas tran p_cycles_mw       param='q_cycles*vdd/30n*1e3'
 
 * sleep entry order
-.meas tran t_sleep       when v(sleep)=par('vdd/2') rise=1
-.meas tran t_pwrok_clr   when v(pwrok)=par('vdd/2') fall=1
-.meas tran t_clamp_on    when v(clamp)=par('vdd/2') rise=1
-.meas tran t_iso_on      when v(iso)=par('vdd/2') rise=1
-.meas tran t_main_off    when v(xdut.gate_main)=par('0.8*vdd') rise=1
-.meas tran t_trickle_off when v(xdut.gate_trickle)=par('0.8*vdd') rise=1
-.meas tran t_pwrok_clr_ns param='(t_pwrok_clr-t_sleep)*1e9'
-.meas tran t_clamp_on_ns param='(max(t_clamp_on,t_iso_on)-t_sleep)*1e9'
-.meas tran t_clamp_lead_ns param='(t_main_off-max(t_clamp_on,t_iso_on))*1e9'
-.meas tran t_trickle_lag_ns param='(t_trickle_off-t_main_off)*1e9'
+.meas tran t_sleep           when v(sleep)=par('vdd/2') rise=1
+.meas tran t_pwrok_clr       when v(pwrok)=par('vdd/2') fall=1
+.meas tran t_clamp_on        when v(clamp)=par('vdd/2') rise=1
+.meas tran t_iso_on          when v(iso)=par('vdd/2') rise=1
+.meas tran t_main_off        when v(xdut.gate_main)=par('0.8*vdd') rise=1
+.meas tran t_trickle_off     when v(xdut.gate_trickle)=par('0.8*vdd') rise=1
+.meas tran t_pwrok_clr_ns    param='(t_pwrok_clr-t_sleep)*1e9'
+.meas tran t_clamp_on_ns     param='(max(t_clamp_on,t_iso_on)-t_sleep)*1e9'
+.meas tran t_clamp_lead_ns   param='(t_main_off-max(t_clamp_on,t_iso_on))*1e9'
+.meas tran t_trickle_lag_ns  param='(t_trickle_off-t_main_off)*1e9'
 
 * power-up
-.meas tran pwrok_ramp_max   max v(pwrok_r) from=0 to=30n
+.meas tran pwrok_ramp_max    max v(pwrok_r) from=0 to=30n
 .meas tran pwrok_ramp_max_mv param='pwrok_ramp_max*1e3'
-.meas tran t_wake_ramp      when v(sleep_r)=par('vdd/2') fall=1
-.meas tran t_ready_ramp     when v(ready_r)=par('vdd/2') rise=1
-.meas tran t_ready_ramp_ns  param='(t_ready_ramp-t_wake_ramp)*1e9'
+.meas tran t_wake_ramp       when v(sleep_r)=par('vdd/2') fall=1
+.meas tran t_ready_ramp      when v(ready_r)=par('vdd/2') rise=1
+.meas tran t_ready_ramp_ns   param='(t_ready_ramp-t_wake_ramp)*1e9'
 
 .end

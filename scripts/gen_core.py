@@ -131,6 +131,11 @@ def generate(rows, segments):
         f"* {CELL_WIDTH_UM:.2f} um column pitch, both {OHM_PER_UM:.2f} ohm/um and "
         f"{FARAD_PER_UM * 1e15:.2f} fF/um, in {segments} segments a line.",
         "",
+        "* The core reaches sign-off as a netlist included as it is, so it brings its",
+        "* own leaf cells.",
+        ".include spice/lvr_bitcell.spice",
+        ".include spice/lvr_precharge.spice",
+        "",
     ]
     out += wrap(port_names(rows), ".subckt lvr_core")
 

@@ -1,0 +1,140 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    Faults found in the plan and how each is covered
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was reviewed before design work by reading and calculation, and a
+second reading of the plan and the specification added cases S1 to S3.  The
+table below keeps each fault with its failing case, its severity, the fix
+taken into the design and the test or run that covers it.  Where the part
+that a finding concerns is not built yet, the step that brings it is named and
+the finding stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Precharge restored a discharged bitline while the output latch was
+       still transparent; at ff_hot a restore takes about 45 ps, under the
+       LCLK width.
+     - fatal
+     - ``lvr_timing`` releases precharge from a second delayed copy of TAP,
+       after LCLK has fallen.  The read window is set by a pulse from the
+       delayed clock edge, never by the clock level.
+     - Project row ``so_hold`` (farrow, every corner, both settings):
+       SO must hold its read value from LCLK rise to LCLK fall plus 50 ps.
+       Also ``farrow_corners`` and ``pattern_typical``.
+   * - R2
+     - PWROK followed the replica bitline, which falls on every read, so a
+       read could reset the periphery and raise CLAMP and ISO.
+     - fatal
+     - PWROK is a set-only latch on VDD in ``lvr_header``, set by VDDP good,
+       RRBL high and the main stage on, and cleared only by SLEEP.
+     - Project rows ``ready_held_pattern`` and ``ready_held_power``
+       (READY never falls during pattern and power), and ``wake``.
+   * - R3
+     - Trip points of sg13_lv inverters cannot be placed far apart, so taps
+       set by trip points give almost no margin at ss_cold.
+     - fatal
+     - The detector is a copy of the sense inverter, and the taps are two
+       replica discharge groups of cell-size devices (2 stacks of 7 and of
+       10) at 0.59 and 0.41 of a cell's read current.
+     - Group ratios measured by DC runs of the groups against one read
+       stack at tt, ss_cold and ff_hot (figures beside the groups in
+       ``spice/lvr_core.spice``); ``farrow_corners`` at sf_hot and ss_cold.
+       The model bench that prints trips and ratios at every corner comes
+       with the model.
+   * - R4
+     - The replica had a single read stack, a light wordline and an
+       unextracted bitline, so the claimed margin was 2.7 to 3.5 sigma and
+       the model would have passed the failure-probability row falsely.
+     - serious
+     - Replica groups with at most half a cell's sigma (1.5 % and 1.3 %
+       against 3.4 % for a cell, 30 seeds at tt), a replica wordline through
+       a copy of the decoder's last stage over a dummy row of 16 read-access
+       gates, and the replica column generated with the core.
+     - Not built yet: the model, ``failprob`` and ``model_access`` come with
+       the model step and stand in ``signoff/pending``.
+   * - R5
+     - With SLEEP asynchronous the worst release phase made wake about 20 ns.
+     - fatal
+     - SLEEP is synchronous in the use contract.  READY targets 6 ns.
+     - ``wake`` at every corner, releasing 0.1 ns and 1 ns after an edge and
+       printing the worse.
+   * - R6
+     - A write in the last cycle before SLEEP was clamped before its
+       wordline rose.
+     - fatal
+     - SLEEP rises only after an edge at which RE and WE were low.
+     - ``wake`` writes the inverse word to row 15 in the last cycle before
+       sleeping and reads row 15 first after waking.
+   * - R7
+     - The slowest read path (slow, 1.08 V, 85 C) was outside the locked
+       corners.
+     - serious
+     - sf_hot is locked; ss 1.08 V 85 C and three more crossings are runs
+       outside CI.
+     - Not run yet: the crossing runs come with the closing of corners and
+       stand in ``signoff/pending``.
+   * - R8
+     - The checkerboard in one run, and CI as planned, took far longer than
+       the run limits.
+     - serious
+     - pattern runs as two halves in parallel, and farrow stops four cycles
+       after the wake.
+     - The CPU time of a full-macro run and the CI wall time are recorded in
+       the README.
+   * - R9
+     - The access budget was about half of what the kit's cells give.
+     - serious
+     - Budget restated at 2.0 ns (tt) and 3.1 ns (slow).
+     - ``access_speed1`` and ``access_speed0`` at every corner.
+   * - R10
+     - Retention averaged over a short transient misses most of the
+       header's off current while VDDP drains over microseconds.
+     - serious
+     - retention starts from an operating point with the cells held by
+       ``.nodeset`` and fails if ngspice fell back to a transient one.
+     - ``retention`` at ff_hot with ``benches/oplog.py``.
+   * - R11
+     - The register and sense power lines were low by 1.5 to 1.7 times.
+     - minor
+     - Budget restated at 0.34 mW; data registers carry no reset.
+     - ``power`` at tt.
+   * - S1
+     - A routed clock tree delays the registers but not ``lvr_timing``, so a
+       window can open on the previous cycle's row.
+     - serious
+     - Rule for the flow step: ``lvr_timing`` is fed from a leaf of the
+       routed clock tree, and the transistor benches use the routed netlist
+       with its wire loads.
+     - Not built yet: stands in ``signoff/pending`` until the flow is built.
+   * - S2
+     - VDD rising with SLEEP low could leave PWROK set with no reset, and
+       precharge never returning.
+     - serious
+     - The use contract requires SLEEP high from before VDD rises until VDD
+       is valid.  With SLEEP high the PWROK latch is held clear.
+     - The header block bench ramps VDD from 0 with SLEEP high; PWROK peaks
+       at 0.10 to 0.16 V while VDD is below 0.65 V and then stays at 0 until
+       SLEEP falls (five corners).  The macro run that ramps VDD and then
+       reads and writes stands in ``signoff/pending``.
+   * - S3
+     - A sequencer that waits for READY before raising RE misses the 20 ns
+       wake limit.
+     - serious
+     - The use contract allows RE to rise with SLEEP's fall, without
+       sampling READY, for a read at the next edge.
+     - ``wake`` raises RE with SLEEP's fall, and the project row
+       ``ready_before_read`` requires READY 0.5 ns before that edge.
