@@ -2,33 +2,36 @@
 * ----------------------------------------------------------------------------
 * power.sp    Supply power over eight cycles of random traffic
 * ----------------------------------------------------------------------------
-* Ten cycles read and write different rows with pseudo-random rows and data.
-* The macro's VDD charge over the last eight cycles gives the power; the
-* pin drivers run from their own supply.
+* Starts awake.  Ten edges read and write different rows with pseudo-random
+* rows and data.  The macro's VDD charge over the last eight cycles gives the
+* power, and the pin drivers run from their own supply.
 
 .param speed = 1
 .param tper  = {10n*(2-speed)}
 .param tedge = 50p
+.param t0    = 1n
+.param tc    = {t0+0.5n}
 
 .include benches/macro_pins.inc
+.include benches/awake.inc
 .include benches/preload_farrow.inc
 .include benches/stim_power.inc
 
 * ============================================================================
 * Stimulus
 * ============================================================================
-VCLK   s_clk   0 pulse(0 {vdd} {tper} {tedge} {tedge} {tper/2-tedge} {tper})
-VSLEEP s_sleep 0 pwl(0 {vdd} 0.1n {vdd} {0.1n+tedge} 0)
+VCLK   s_clk   0 pulse(0 {vdd} {t0} {tedge} {tedge} {tper/2-tedge} {tper})
+VSLEEP s_sleep 0 0
 VSPEED s_speed 0 {speed*vdd}
-VRE    s_re    0 pwl(0 0 {0.5*tper} 0 {0.5*tper+tedge} {vdd})
-VWE    s_we    0 pwl(0 0 {0.5*tper} 0 {0.5*tper+tedge} {vdd})
+VRE    s_re    0 {vdd}
+VWE    s_we    0 {vdd}
 
 * ============================================================================
 * Run
 * ============================================================================
-.options method=gear reltol=1e-4
-.tran 10p {11*tper}
-.meas tran q_vdd integ i(VVDD) from={3*tper} to={11*tper}
+* The step is left to the truncation error, up to 200 ps between edges.
+.tran 10p {t0+10*tper} 0 200p
+.meas tran q_vdd integ i(VVDD) from={t0+2*tper} to={t0+10*tper}
 .meas tran p_total_mw param='-q_vdd*vdd/(8*tper)*1e3'
 .include benches/save_pins.inc
 .end

@@ -35,15 +35,19 @@ def sequence(cycles=CYCLES, seed=SEED):
 
 
 def pwl(levels):
-    """Source text for one pin: levels[k] holds from (k+0.5)*tper to (k+1.5)*tper."""
-    points = ["0 0"]
-    previous = 0
-    for cycle, level in enumerate(levels):
+    """Source text for one pin: levels[k] is registered at edge k.
+
+    Level 0 holds from the start, and level k is applied at tc + (k-1)*tper,
+    0.5 ns after edge k-1, as a registered sequencer would drive it.
+    """
+    high = "{vdd}"
+    points = [f"0 {high if levels[0] else 0}"]
+    for cycle in range(1, len(levels)):
+        previous, level = levels[cycle - 1], levels[cycle]
         if level != previous:
-            start = f"{{{cycle + 0.5}*tper}}"
-            end = f"{{{cycle + 0.5}*tper+tedge}}"
-            points.append(f"{start} {'{vdd}' if previous else 0} {end} {'{vdd}' if level else 0}")
-            previous = level
+            start = f"{{tc+{cycle - 1}*tper}}"
+            end = f"{{tc+{cycle - 1}*tper+tedge}}"
+            points.append(f"{start} {high if previous else 0} {end} {high if level else 0}")
     return "pwl(" + " ".join(points) + ")"
 
 

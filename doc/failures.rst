@@ -19,3 +19,27 @@ schematic).  The pulse delay was changed to ``sg13g2_dlygate4sd3_1``, which
 gives about 300 ps, and the LCLK pulse, which had the same form and measured
 70 ps, was widened the same way.  At ss_cold the block bench then opened RDEN
 0.83 ns after CLK and LCLK was 0.30 ns wide.
+
+2. Array without a supply in the macro runs
+-------------------------------------------
+
+The first farrow run at tt (``signoff sim`` of farrow, schematic) read zero on
+every bit.  A written cell stopped at about 0.66 V on its high node, the level
+that the NMOS access device alone gives.  ngspice 45 had rewritten the node
+``VDD`` of the core instance as ``{vdd}`` because the deck also defines
+``.param vdd`` and the node stood 100 places into a 103-node instance line.
+The array's pull-ups were then tied to a floating node.  A standalone run of
+the core, with its supply near the start of the line, did not show it.  The
+generator now puts ``VDD VDDP VSS`` first in the port list of ``lvr_core``, and
+the expanded netlist of the macro run names no ``{vdd}`` node.
+
+3. Benches that ran out of time
+-------------------------------
+
+The first farrow deck printed at 10 ps steps (``.tran 10p``), which also caps
+the step at 10 ps in ngspice, and woke the macro before the first access.  It
+did not finish within signoff's 30 minute limit at tt.  The decks now start
+awake, with the PWROK latch set by ``.ic``, leave the step to the truncation
+error up to 200 ps, and change their inputs 0.5 ns after each clock edge so
+that input and access activity fall in one stretch.  The wake bench keeps its
+asleep start because the wake is what it measures.

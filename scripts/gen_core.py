@@ -89,12 +89,15 @@ class Line:
 # ----------------------------------------------------------------------------
 
 def port_names(rows):
-    ports = []
+    # Supplies come first.  ngspice 45 rewrote a node named like a parameter
+    # (VDD against .param vdd) as {vdd} when it stood about a hundred
+    # nodes into an instance line, which left the array unpowered.
+    ports = ["VDD", "VDDP", "VSS"]
     for prefix in ("RBL", "WBL", "WBLB", "SO"):
         ports += [f"{prefix}{column}" for column in range(COLUMNS)]
     for prefix in ("RWL", "WWL"):
         ports += [f"{prefix}{row}" for row in range(rows)]
-    ports += ["RRWL_SHORT", "RRWL_LONG", "RRBL", "PRE_N", "VDD", "VDDP", "VSS"]
+    ports += ["RRWL_SHORT", "RRWL_LONG", "RRBL", "PRE_N"]
     return ports
 
 

@@ -35,12 +35,12 @@ def instances(text, prefix):
 
 
 def expected_ports(rows):
-    ports = []
+    ports = ["VDD", "VDDP", "VSS"]
     for prefix in ("RBL", "WBL", "WBLB", "SO"):
         ports += [f"{prefix}{column}" for column in range(16)]
     for prefix in ("RWL", "WWL"):
         ports += [f"{prefix}{row}" for row in range(rows)]
-    return ports + ["RRWL_SHORT", "RRWL_LONG", "RRBL", "PRE_N", "VDD", "VDDP", "VSS"]
+    return ports + ["RRWL_SHORT", "RRWL_LONG", "RRBL", "PRE_N"]
 
 
 def value(field):
