@@ -51,7 +51,7 @@ CORNER_sf_85   := sf_hot
 CORNER_fs_85   := fs_hot
 SIM_CORNER      = $(or $(CORNER_$(CORNER)_$(TEMP)),$(filter tt ss_cold ff_hot sf_hot fs_hot,$(CORNER)))
 
-sim: logic
+sim: all
 	@test -n "$(SIM_CORNER)" || { echo "no locked corner is $(CORNER) at $(TEMP) C" >&2; exit 1; }
 	signoff sim $(CONFIG) farrow --corner $(SIM_CORNER) --at speed=$(SPEED)
 	@if [ "$(SIM_CORNER)" = tt ]; then signoff sim $(CONFIG) pattern --corner tt; fi

@@ -48,7 +48,6 @@ VWD0   s_wd0   0 0
 * ============================================================================
 * Run
 * ============================================================================
-.options method=gear reltol=1e-4
 .save i(VVDD) v(xdut.vddp)
 .tran 0.1n 20n
 .meas tran i_vdd avg i(VVDD) from=10n to=20n

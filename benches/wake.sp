@@ -5,8 +5,9 @@
 * Starts asleep with row 15 holding W (0xA5C3) and VDDP collapsed.  SLEEP
 * falls 0.1 ns after edge 0 and RE rises with it, so edge 1 reads row 15.
 * Edge 2 writes ~W to row 15, edge 3 is idle, SLEEP rises after it, and the
-* macro sleeps until 1 ns after edge 9.  RE rises with that release, so edge
-* 10 reads row 15 again.  The sequencer does not wait for READY.
+* macro sleeps about 50 ns, until 1 ns after edge 8.  RE rises with that
+* release, so edge 9 reads row 15 again.  The sequencer does not wait for
+* READY, and measure.py checks that READY rose 0.5 ns before each read.
 
 .param speed = 1
 .param tper  = {10n*(2-speed)}
@@ -22,11 +23,11 @@
 VCLK   s_clk   0 pulse(0 {vdd} 0 {tedge} {tedge} {tper/2-tedge} {tper})
 VSLEEP s_sleep 0 pwl(0 {vdd} 0.1n {vdd} {0.1n+tedge} 0
 +                    {3*tper+0.1n} 0 {3*tper+0.1n+tedge} {vdd}
-+                    {9*tper+1n} {vdd} {9*tper+1n+tedge} 0)
++                    {8*tper+1n} {vdd} {8*tper+1n+tedge} 0)
 VSPEED s_speed 0 {speed*vdd}
 
 VRE    s_re    0 pwl(0 0 0.1n 0 {0.1n+tedge} {vdd} {1.5*tper} {vdd} {1.5*tper+tedge} 0
-+                    {9*tper+1n} 0 {9*tper+1n+tedge} {vdd} {10.5*tper} {vdd} {10.5*tper+tedge} 0)
++                    {8*tper+1n} 0 {8*tper+1n+tedge} {vdd} {9.5*tper} {vdd} {9.5*tper+tedge} 0)
 VWE    s_we    0 pwl(0 0 {1.5*tper} 0 {1.5*tper+tedge} {vdd} {2.5*tper} {vdd} {2.5*tper+tedge} 0)
 
 * row 15 on both ports
@@ -60,7 +61,7 @@ VWD0   s_wd0   0 0
 * ============================================================================
 * Run
 * ============================================================================
-.options method=gear reltol=1e-4
-.tran 10p {11*tper}
+* The step is left to the truncation error, up to 200 ps between edges.
+.tran 10p {10*tper} 0 200p
 .include benches/save_pins.inc
 .end
