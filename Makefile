@@ -9,6 +9,7 @@ CORNER  ?= tt
 TEMP    ?= 27
 SPEED   ?= 1
 CONFIG  := signoff/lavregbank.toml
+CORES   ?= 2          # sign-off runs this many ngspice decks side by side
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -61,7 +62,7 @@ sim: all
 # ============================================================================
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	signoff run -j $(CORES) $(CONFIG)
 
 clean:
 	rm -rf build

@@ -17,6 +17,7 @@
 .param tc    = {t0+0.5n}
 
 .include benches/macro_pins.inc
+.include benches/supplies.inc
 .include benches/awake.inc
 .include benches/preload_farrow.inc
 

@@ -4,15 +4,10 @@
 * Every input is driven from its source node s_<pin> through a kit buffer on
 * the bench supply, and every output is loaded by a kit buffer and 10 fF.
 * The bench supply VDRV is kept apart from VDD so that the macro's own
-* current is measured alone.
+* current is measured alone.  The deck includes the sources of VDD and VDRV,
+* steady (supplies.inc) or ramped (powerup.sp).
 
 .include spice/lavregbank.spice
-
-* ============================================================================
-* Supplies
-* ============================================================================
-VVDD   VDD   0 {vdd}
-VVDRV  VDRV  0 {vdd}
 
 * ============================================================================
 * Macro

@@ -274,6 +274,27 @@ def wake_time(waves, reads, vdd, period):
     return worst, ready_margin
 
 
+def powerup_ready(waves, records, vdd, period):
+    """READY rises before the first SLEEP fall, and READY's lead on the first access after it.
+
+    The lead is the first edge after the wake that registers RE or WE, less
+    READY's first rise after the wake; it is minus one period if READY never
+    rises after the wake.
+    """
+    level = vdd / 2
+    releases = waves.crossings("sleep", level, "fall")
+    if not releases:
+        raise MeasureError("SLEEP never falls")
+    release = releases[0]
+    early = len([rise for rise in waves.crossings("ready", level, "rise") if rise < release])
+    accesses = [record for record in records if record["edge"] > release and (record["re"] or record["we"])]
+    if not accesses:
+        raise MeasureError(f"no access after the wake at {release:.4g} s")
+    rises = waves.crossings("ready", level, "rise", release)
+    margin = accesses[0]["edge"] - rises[0] if rises else -period
+    return early, margin
+
+
 # ============================================================================
 # Preloads of the benches
 # ============================================================================
@@ -288,6 +309,8 @@ def preload_of(bench, inverse):
         return {row: checker(row, 1 - inverse) for row in range(WORDS)}
     if bench == "wake":
         return {15: FARROW_WORD}
+    if bench == "powerup":
+        return {}
     raise MeasureError(f"unknown bench {bench}")
 
 
@@ -302,7 +325,7 @@ def checker(row, inverse):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="bench figures from pin waveforms")
-    parser.add_argument("bench", choices=["farrow", "pattern", "wake", "power"])
+    parser.add_argument("bench", choices=["farrow", "pattern", "wake", "power", "powerup"])
     parser.add_argument("--waves", default=None, help="wrdata file (default: $SIGNOFF_DIR/waves.txt)")
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--speed", type=int, default=None)
@@ -323,7 +346,7 @@ def main(argv=None):
             raise MeasureError("the bench issued no read")
         figures = {}
 
-        if args.bench in ("farrow", "pattern", "power"):
+        if args.bench in ("farrow", "pattern", "power", "powerup"):
             rows = {WORDS - 1} if args.bench == "farrow" else None
             bits_ok, checked, worst = check_reads(waves, reads, vdd, period, rows)
             figures["bits_ok"] = bits_ok
@@ -338,6 +361,11 @@ def main(argv=None):
             worst, margin = wake_time(waves, reads, vdd, period)
             figures["t_wake_ns"] = worst * 1e9 if worst is not None else 99.0
             figures["ready_margin_ns"] = margin * 1e9 if margin is not None else -99.0
+
+        if args.bench == "powerup":
+            early, margin = powerup_ready(waves, records, vdd, period)
+            figures["ready_early"] = early
+            figures["ready_margin_ns"] = margin * 1e9
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 2

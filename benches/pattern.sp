@@ -14,6 +14,7 @@
 .param tc      = {t0+0.5n}
 
 .include benches/macro_pins.inc
+.include benches/supplies.inc
 .include benches/awake.inc
 .include benches/preload_pattern.inc
 

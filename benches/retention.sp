@@ -10,6 +10,7 @@
 .param tedge = 50p
 
 .include benches/macro_pins.inc
+.include benches/supplies.inc
 .include benches/preload_retention.inc
 
 * ============================================================================

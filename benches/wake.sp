@@ -3,7 +3,10 @@
 * wake.sp    Two wakes, each read of row 15 first
 * ----------------------------------------------------------------------------
 * Starts asleep with row 15 holding W (0xA5C3) and VDDP collapsed.  SLEEP
-* falls 0.1 ns after edge 0 and RE rises with it, so edge 1 reads row 15.
+* falls 0.3 ns after edge 0 and RE rises with it, so edge 1 reads row 15.
+* The 0.3 ns stands for the clock-to-output delay of the sequencer's
+* register: at ss_cold the pin buffers put the macro's CLK 0.22 ns after
+* its source, and a change at 0.1 ns reached the pins with edge 0.
 * Edge 2 writes ~W to row 15, edge 3 is idle, SLEEP rises after it, and the
 * macro sleeps about 50 ns, until 1 ns after edge 8.  RE rises with that
 * release, so edge 9 reads row 15 again.  The sequencer does not wait for
@@ -14,6 +17,7 @@
 .param tedge = 50p
 
 .include benches/macro_pins.inc
+.include benches/supplies.inc
 .include benches/preload_wake.inc
 .ic v(xdut.vddp)=0
 
@@ -21,12 +25,12 @@
 * Stimulus
 * ============================================================================
 VCLK   s_clk   0 pulse(0 {vdd} 0 {tedge} {tedge} {tper/2-tedge} {tper})
-VSLEEP s_sleep 0 pwl(0 {vdd} 0.1n {vdd} {0.1n+tedge} 0
-+                    {3*tper+0.1n} 0 {3*tper+0.1n+tedge} {vdd}
+VSLEEP s_sleep 0 pwl(0 {vdd} 0.3n {vdd} {0.3n+tedge} 0
++                    {3*tper+0.3n} 0 {3*tper+0.3n+tedge} {vdd}
 +                    {8*tper+1n} {vdd} {8*tper+1n+tedge} 0)
 VSPEED s_speed 0 {speed*vdd}
 
-VRE    s_re    0 pwl(0 0 0.1n 0 {0.1n+tedge} {vdd} {1.5*tper} {vdd} {1.5*tper+tedge} 0
+VRE    s_re    0 pwl(0 0 0.3n 0 {0.3n+tedge} {vdd} {1.5*tper} {vdd} {1.5*tper+tedge} 0
 +                    {8*tper+1n} 0 {8*tper+1n+tedge} {vdd} {9.5*tper} {vdd} {9.5*tper+tedge} 0)
 VWE    s_we    0 pwl(0 0 {1.5*tper} 0 {1.5*tper+tedge} {vdd} {2.5*tper} {vdd} {2.5*tper+tedge} 0)
 

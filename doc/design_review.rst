@@ -70,8 +70,8 @@ the finding stands in ``signoff/pending``.
      - With SLEEP asynchronous the worst release phase made wake about 20 ns.
      - fatal
      - SLEEP is synchronous in the use contract.  READY targets 6 ns.
-     - ``wake`` at every corner, releasing 0.1 ns and 1 ns after an edge and
-       printing the worse.
+     - ``wake`` at every corner, releasing 0.3 ns and 1 ns after a CLK
+       source edge and printing the worse.
    * - R6
      - A write in the last cycle before SLEEP was clamped before its
        wordline rose.
@@ -91,10 +91,11 @@ the finding stands in ``signoff/pending``.
      - The checkerboard in one run, and CI as planned, took far longer than
        the run limits.
      - serious
-     - pattern runs as two halves in parallel, and farrow stops four cycles
-       after the wake.
+     - pattern runs as two halves in parallel.  farrow, pattern and power
+       start awake, with the PWROK latch set by ``.ic``; farrow is four
+       edges long; the step is left to the truncation error up to 200 ps.
      - The CPU time of a full-macro run and the CI wall time are recorded in
-       the README.
+       the README (section Simulation cost).
    * - R9
      - The access budget was about half of what the kit's cells give.
      - serious
@@ -128,8 +129,10 @@ the finding stands in ``signoff/pending``.
        is valid.  With SLEEP high the PWROK latch is held clear.
      - The header block bench ramps VDD from 0 with SLEEP high; PWROK peaks
        at 0.10 to 0.16 V while VDD is below 0.65 V and then stays at 0 until
-       SLEEP falls (five corners).  The macro run that ramps VDD and then
-       reads and writes stands in ``signoff/pending``.
+       SLEEP falls (five corners).  The macro bench ``powerup`` ramps VDD
+       and the driver supply from 0 V in 20 ns with SLEEP high, wakes,
+       writes two rows and reads them back; project rows ``powerup_reads``,
+       ``powerup_ready_early`` and ``powerup_ready_margin`` at tt.
    * - S3
      - A sequencer that waits for READY before raising RE misses the 20 ns
        wake limit.

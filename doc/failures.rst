@@ -45,3 +45,27 @@ awake, with the PWROK latch set by ``.ic``, leave the step to the truncation
 error up to 200 ps, and change their inputs 0.5 ns after each clock edge so
 that input and access activity fall in one stretch.  The wake bench keeps its
 asleep start because the wake is what it measures.
+
+4. Time step too small in the checkerboard
+------------------------------------------
+
+With the solver at ``reltol=1e-3`` the pattern run at tt (``signoff sim`` of
+pattern, schematic) stopped with "timestep too small" at 42.27 ns, at the
+node ``xdut.xheader.sleep_b``, while farrow at the same setting ran through.
+The inverter that drives ``sleep_b`` sits between the steep SLEEP input and
+the large gates of the header, and the looser tolerance let the step grow
+past an edge there.  The configuration now sets ``reltol=1e-4`` with the KLU
+solver, which a 15 ns run of the macro at tt measured about 28 % faster than
+the default sparse solver at the same tolerance.
+
+5. Wake read taken at the wrong edge at ss_cold
+-----------------------------------------------
+
+The wake run at ss_cold (``signoff sim`` of wake, schematic) printed no
+correct first read, while the same deck met the wake row at tt.  The deck
+changed SLEEP and RE 0.1 ns after each CLK source edge.  At ss_cold the kit
+buffer that drives CLK into the macro delays it by about 0.22 ns, so SLEEP
+fell and RE rose at the pins 7 ps before CLK did, and edge 0 registered a
+read of the still-gated macro.  The deck now changes SLEEP and RE 0.3 ns after
+the source edge, which stands for a sequencer register's clock-to-output
+delay, and the power-up deck does the same.

@@ -143,6 +143,37 @@ def test_wake_time_and_ready_margin(tmp_path):
     assert margin == pytest.approx(10e-9 - 6.025e-9, abs=0.02e-9)
 
 
+def test_powerup_reads_what_was_written(tmp_path):
+    # nothing is known before the writes: the first read (row 0) is not
+    # counted, and the three reads after writes are
+    figures = figures_of(farrow_waves(tmp_path / "w.txt"), "powerup")
+    assert figures["bits_checked"] == 48
+    assert figures["bits_ok"] == 48
+    assert figures["ready_early"] == 0
+    # first access at 10 ns, READY crosses at 6 ns plus half its edge
+    assert figures["ready_margin_ns"] == pytest.approx(10 - 6.025, abs=0.02)
+
+
+def test_powerup_wrong_bit_is_counted(tmp_path):
+    figures = figures_of(farrow_waves(tmp_path / "w.txt", corrupt_bit=9), "powerup")
+    assert figures["bits_ok"] == 47
+
+
+@pytest.mark.parametrize("sleep_fall, early, margin_ns", [(8e-9, 1, -10.0), (4e-9, 0, 10 - 6.025)])
+def test_powerup_ready_before_the_wake(tmp_path, sleep_fall, early, margin_ns):
+    # READY rises at 6 ns: before a wake at 8 ns it is early and has no
+    # rise after the wake; after a wake at 4 ns it is in order
+    path = farrow_waves(tmp_path / "w.txt", sleep_fall=sleep_fall)
+    figures = figures_of(path, "powerup")
+    assert figures["ready_early"] == early
+    assert figures["ready_margin_ns"] == pytest.approx(margin_ns, abs=0.02)
+
+
+def test_powerup_without_a_wake_fails(tmp_path):
+    path = farrow_waves(tmp_path / "w.txt", sleep_fall=60e-9)
+    assert measure.main(["powerup", "--waves", path, "--vdd", "1.2", "--speed", "1"]) == 2
+
+
 def test_checkerboard_words():
     assert measure.checker(0, 0) == 0xAAAA
     assert measure.checker(1, 0) == 0x5555
