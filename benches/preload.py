@@ -3,8 +3,10 @@
 # ----------------------------------------------------------------------------
 """python3 benches/preload.py writes benches/preload_<bench>.inc.
 
-Retention sets the checkerboard by .nodeset, so that its operating point
-is solved with the cells held and then released.
+Retention sets the checkerboard by .ic like the others: its operating point
+is solved with the cells held, and the transient releases them.  A .nodeset
+is only a first guess, and at ff_hot the operating point then settled with
+every cell at its trip point.
 
 The preloads are those that measure.py expects, so the two cannot drift.
 A stored one is written at 1.08 V, the lowest supply, and the cell restores
@@ -40,7 +42,7 @@ def write(bench, path):
         out += ic_lines(preload_of(bench, 1))
         out.append(".endif")
     elif bench == "retention":
-        out += ic_lines(preload_of("pattern", 1), ".nodeset")
+        out += ic_lines(preload_of("pattern", 1))
     else:
         out += ic_lines(preload_of(bench, 0))
     with open(path, "w") as handle:

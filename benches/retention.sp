@@ -3,9 +3,12 @@
 * retention.sp    Array and header leakage while asleep
 * ----------------------------------------------------------------------------
 * The operating point is solved with SLEEP high and the checkerboard held by
-* .nodeset, so VDDP starts at its own leakage balance rather than draining
-* through the header for microseconds.  oplog.py fails the run if ngspice
-* fell back to a transient operating point.
+* .ic, so VDDP starts at its own leakage balance rather than draining
+* through the header for microseconds, and the transient releases the
+* cells.  oplog.py fails the run if ngspice fell back to a transient
+* operating point.  cells_held_v is the smallest split of three cells at the
+* end, so a current taken from cells stuck at their trip point, or from a
+* lost checkerboard, does not pass.
 
 .param tedge = 50p
 
@@ -50,8 +53,16 @@ VWD0   s_wd0   0 0
 * Run
 * ============================================================================
 .save i(VVDD) v(xdut.vddp)
++ v(xdut.xcore.xcell_r0_c0.q) v(xdut.xcore.xcell_r0_c0.qb) v(xdut.xcore.xcell_r15_c15.q)
++ v(xdut.xcore.xcell_r15_c15.qb) v(xdut.xcore.xcell_r7_c8.q) v(xdut.xcore.xcell_r7_c8.qb)
 .tran 0.1n 20n
 .meas tran i_vdd avg i(VVDD) from=10n to=20n
 .meas tran i_retention_ua param='-i_vdd*1e6'
 .meas tran vddp_sleep_v find v(xdut.vddp) at=20n
+
+* checkerboard of preload_retention.inc: a cell holds (row + column) mod 2
+.meas tran split_r0_c0   find par('v(xdut.xcore.xcell_r0_c0.qb)-v(xdut.xcore.xcell_r0_c0.q)') at=20n
+.meas tran split_r15_c15 find par('v(xdut.xcore.xcell_r15_c15.qb)-v(xdut.xcore.xcell_r15_c15.q)') at=20n
+.meas tran split_r7_c8   find par('v(xdut.xcore.xcell_r7_c8.q)-v(xdut.xcore.xcell_r7_c8.qb)') at=20n
+.meas tran cells_held_v  param='min(min(split_r0_c0,split_r15_c15),split_r7_c8)'
 .end

@@ -106,7 +106,9 @@ the finding stands in ``signoff/pending``.
        header's off current while VDDP drains over microseconds.
      - serious
      - retention starts from an operating point with the cells held by
-       ``.nodeset`` and fails if ngspice fell back to a transient one.
+       ``.ic``, checks that three cells still hold the checkerboard at the
+       end (project row ``retention_held``), and fails if ngspice fell back
+       to a transient operating point.
      - ``retention`` at ff_hot with ``benches/oplog.py``.
    * - R11
      - The register and sense power lines were low by 1.5 to 1.7 times.

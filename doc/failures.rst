@@ -69,3 +69,18 @@ fell and RE rose at the pins 7 ps before CLK did, and edge 0 registered a
 read of the still-gated macro.  The deck now changes SLEEP and RE 0.3 ns after
 the source edge, which stands for a sequencer register's clock-to-output
 delay, and the power-up deck does the same.
+
+6. Retention run with every cell at its trip point
+--------------------------------------------------
+
+The retention run at ff_hot (``signoff run`` of the whole configuration,
+schematic) stopped with "timestep too small" at 3.8 ns.  Its operating
+point, printed by a copy of the deck, had both nodes of every bitcell at
+0.525 V and drew 3.3 mA from VDD: the checkerboard was given by
+``.nodeset``, which is only a first guess, and the solver's gmin stepping
+settled on the symmetric solution.  The cells then began to fall off it in
+the transient.  The deck now holds the checkerboard by ``.ic`` for the
+operating point and releases it in the transient, and prints the smallest
+split of three cells at the end (project row ``retention_held``).  The copy
+of the deck then measured 1.17 uA with VDDP at 0.109 V and 1.32 V across
+each of the three cells.
