@@ -32,6 +32,7 @@ VWE    s_we    0 {vdd}
 * ============================================================================
 * The step is left to the truncation error, up to 200 ps between edges.
 .tran 10p {t0+10*tper} 0 200p
+.save i(VVDD)
 .meas tran q_vdd integ i(VVDD) from={t0+2*tper} to={t0+10*tper}
 .meas tran p_total_mw param='-q_vdd*vdd/(8*tper)*1e3'
 .include benches/save_pins.inc

@@ -84,3 +84,11 @@ operating point and releases it in the transient, and prints the smallest
 split of three cells at the end (project row ``retention_held``).  The copy
 of the deck then measured 1.17 uA with VDDP at 0.109 V and 1.32 V across
 each of the three cells.
+
+7. Power run without its supply current
+---------------------------------------
+
+The power run at tt (``signoff run`` of the whole configuration, schematic)
+gave no value: its measure integrates ``i(VVDD)``, but the pin list that the
+benches share saves only node voltages, and ngspice then keeps no branch
+currents.  The deck now saves ``i(VVDD)`` itself.
