@@ -33,7 +33,17 @@ VWE    s_we    0 {vdd}
 * The step is left to the truncation error, up to 200 ps between edges.
 .tran 10p {t0+10*tper} 0 200p
 .save i(VVDD)
-.meas tran q_vdd integ i(VVDD) from={t0+2*tper} to={t0+10*tper}
-.meas tran p_total_mw param='-q_vdd*vdd/(8*tper)*1e3'
 .include benches/save_pins.inc
+
+* The charge is measured in a control section after the run of
+* save_pins.inc: a .meas card beside a control section makes ngspice in
+* batch mode run the whole transient a second time.
+.csparam q_from  = {t0+2*tper}
+.csparam q_to    = {t0+10*tper}
+.csparam p_scale = {-vdd/(8*tper)*1e3}
+.control
+meas tran q_vdd integ i(VVDD) from=$&q_from to=$&q_to
+let p_total_mw = q_vdd*p_scale
+print p_total_mw
+.endc
 .end

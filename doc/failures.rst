@@ -92,3 +92,14 @@ The power run at tt (``signoff run`` of the whole configuration, schematic)
 gave no value: its measure integrates ``i(VVDD)``, but the pin list that the
 benches share saves only node voltages, and ngspice then keeps no branch
 currents.  The deck now saves ``i(VVDD)`` itself.
+
+8. Power transient run twice
+----------------------------
+
+The power run at tt (``signoff sim`` of power, schematic) took twice the
+time of its 101 ns transient: its log held two complete runs.  A small RC
+deck showed the cause: with a ``.meas`` card beside a control section that
+calls ``run``, ngspice in batch mode runs the transient again after the
+control section.  The charge is now measured by ``meas`` in a second control
+section, with its limits passed by ``.csparam``, and the deck runs once.
+The first of the two runs had printed 0.247 mW.

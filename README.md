@@ -66,14 +66,53 @@ The sequencer must keep to these rules:
   corner (row `ready_before_read`). A sequencer that waits for READY before
   raising RE gets its first data one cycle later.
 - A read and a write in the same cycle target different rows.
+- Inputs change after the rising CLK edge, as from registers on the same
+  clock. The benches change every input 0.3 ns or more after the CLK source
+  edge, which is about 0.2 ns after CLK at the macro's pins at ss_cold. The
+  hold requirement of the input registers is not characterised yet; it comes
+  with the flow step.
 
 ## 3 Results
 
-The table gives the figures of the runs named in its last column. All come
-from the schematic (first-cut transistors with estimated wires), through
-`signoff sim` or `signoff run` of `signoff/lavregbank.toml`.
+Every figure below is from the schematic: first-cut transistors with wire
+chains estimated from the planned pitches, and no drawn layout.  The runs
+were made on 2026-12-25 with ngspice 45 through `signoff`:
 
-RESULTS_TABLE
+- (a) `signoff sim signoff/lavregbank.toml farrow wake power -j 3`: farrow
+  and wake at the five locked corners;
+- (b) `signoff run signoff/lavregbank.toml`: pattern, write_margin and
+  powerup at tt;
+- (c) `signoff sim signoff/lavregbank.toml retention --corner ff_hot`;
+- (d) `signoff sim signoff/lavregbank.toml power --corner tt`;
+- (e) `signoff sim signoff/lavregbank.toml powerup --corner X` at ss_cold
+  and ff_hot, outside CI.
+
+CI repeats (a) to (d) in its `signoff run`.
+
+| Row | Limit | Figure | Where | Run |
+|---|---|---|---|---|
+| access_speed1 | at most 4.0 ns | 2.93 ns (tt 1.72, ff_hot 1.20, sf_hot 2.20, fs_hot 2.20) | ss_cold | (a) |
+| access_speed0 | at most 9.0 ns | 3.19 ns (tt 1.83, ff_hot 1.26, sf_hot 2.36, fs_hot 2.34) | ss_cold | (a) |
+| farrow_corners | at least 32 bits | 32 bits at every corner, both SPEED settings | all five | (a) |
+| pattern_typical | 256 bits each half | 256 and 256 | tt | (b) |
+| wake | at most 20 ns | 12.76 ns (tt 11.52, ff_hot 10.98, sf_hot 12.03, fs_hot 12.03) | ss_cold | (a) |
+| retention | at most 6 uA | 1.17 uA, VDDP at 0.109 V | ff_hot | (c) |
+| write_margin | at least 100 mV, mean less 3 sigma | 271.4 mV over 40 samples | ss_cold | (b) |
+| power | at most 0.4 mW | 0.247 mW (16 bits read back, no READY drop) | tt | (d) |
+| so_hold (project) | 0 | 0 at every corner, both settings | all five | (a) |
+| ready_held_pattern (project) | 0 | 0 | tt | (b) |
+| ready_held_power (project) | 0 | 0 | tt | (d) |
+| ready_before_read (project) | at least 0.5 ns | 5.14 ns | ss_cold | (a) |
+| retention_held (project) | at least 1.0 V | 1.32 V | ff_hot | (c) |
+| powerup_reads (project) | 32 bits | 32 at tt; 32 at ss_cold and ff_hot | tt | (b), (e) |
+| powerup_ready_early (project) | 0 | 0 at tt, ss_cold and ff_hot | tt | (b), (e) |
+| powerup_ready_margin (project) | at least 0.5 ns | 6.95 ns at tt; 5.78 at ss_cold, 7.47 at ff_hot | tt | (b), (e) |
+
+The access rows of the specification are stated on the extracted array.
+Until the core is drawn they are judged on this schematic, and the drawn
+core stands in `signoff/pending`.  The model rows (model_access,
+read_fail_speed1, read_fail_speed0), the logic rows and the flow rows are not
+built yet and stand there too.
 
 Rows that are not met or not built yet stand in `signoff/pending`, each with
 its reason and best figure, and CI prints that list.
@@ -97,7 +136,20 @@ that failed stands in `signoff/pending`.
 
 ## 5 Simulation cost
 
-SIM_COST
+One farrow run at tt and SPEED=1 simulates 41 ns of the whole macro at
+transistor level (the 16 by 16 array with its replica column, dummy row,
+precharge row and eight-segment wire chains, the periphery, and the 28
+standard cells of `lvr_ctrl`).  It took 218 s of CPU time (217.6 s user,
+0.3 s system, 3 min 39 s wall, 374 MB resident), measured by
+`/usr/bin/time -v ngspice -b` on the deck that `signoff sim` wrote for run
+(a), with two other ngspice runs on the machine.  The solver options are
+`method=gear reltol=1e-4 noopiter klu` from `signoff/lavregbank.toml`.
+One half of the checkerboard (171 ns, 17 edges) took about 15 minutes of
+wall time, with the other half beside it.
+
+The whole of CI (`.ci/run` on a clean clone with an empty HOME: install,
+logic synthesis, core generation, unit tests and the whole `signoff run`
+with two ngspice runs side by side) took CI_WALL.
 
 ## 6 Documents
 
