@@ -87,7 +87,8 @@ were made on 2026-12-25 with ngspice 45 through `signoff`:
 - (e) `signoff sim signoff/lavregbank.toml powerup --corner X` at ss_cold
   and ff_hot, outside CI.
 
-CI repeats (a) to (d) in its `signoff run`.
+CI repeats (a) to (d) in its `signoff run`, and its run on a clean clone of
+the commit before this table's last edit printed the same figures.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
@@ -141,15 +142,20 @@ transistor level (the 16 by 16 array with its replica column, dummy row,
 precharge row and eight-segment wire chains, the periphery, and the 28
 standard cells of `lvr_ctrl`).  It took 218 s of CPU time (217.6 s user,
 0.3 s system, 3 min 39 s wall, 374 MB resident), measured by
-`/usr/bin/time -v ngspice -b` on the deck that `signoff sim` wrote for run
-(a), with two other ngspice runs on the machine.  The solver options are
+`/usr/bin/time -v ngspice -b` on the deck that `signoff sim` wrote for
+farrow at tt (the same deck and cells as in run (a)), with two other
+ngspice runs on the machine.  The solver options are
 `method=gear reltol=1e-4 noopiter klu` from `signoff/lavregbank.toml`.
 One half of the checkerboard (171 ns, 17 edges) took about 15 minutes of
 wall time, with the other half beside it.
 
 The whole of CI (`.ci/run` on a clean clone with an empty HOME: install,
 logic synthesis, core generation, unit tests and the whole `signoff run`
-with two ngspice runs side by side) took CI_WALL.
+with two ngspice runs side by side) took 3471 s, 58 minutes, on 2026-12-25,
+and ended SIGNOFF OPEN with every measured row met and only the rows that
+are not built yet open.  That clone had no `../shared` beside it, so its
+lock check had nothing to compare (N/A); a clean clone beside it passed the
+lock check (`signoff run signoff/lavregbank.toml --only lock`).
 
 ## 6 Documents
 
