@@ -9,7 +9,8 @@ CORNER  ?= tt
 TEMP    ?= 27
 SPEED   ?= 1
 CONFIG  := signoff/lavregbank.toml
-CORES   ?= 2          # sign-off runs this many ngspice decks side by side
+# sign-off runs this many ngspice decks side by side
+CORES   ?= 2
 
 export PDK_ROOT ?= /opt/pdk
 
