@@ -51,8 +51,9 @@ the finding stands in ``signoff/pending``.
        replica discharge groups of cell-size devices (2 stacks of 7 and of
        10) at 0.59 and 0.41 of a cell's read current.
      - Group ratios measured by DC runs of the groups against one read
-       stack at tt, ss_cold and ff_hot (figures beside the groups in
-       ``spice/lvr_core.spice``); ``farrow_corners`` at sf_hot and ss_cold.
+       stack at tt, ss_cold and ff_hot, on the schematic, while sizing
+       (figures beside the groups in ``spice/lvr_core.spice``; that deck was
+       not kept); ``farrow_corners`` at all five corners in CI.
        The model bench that prints trips and ratios at every corner comes
        with the model.
    * - R4
@@ -61,9 +62,11 @@ the finding stands in ``signoff/pending``.
        the model would have passed the failure-probability row falsely.
      - serious
      - Replica groups with at most half a cell's sigma (1.5 % and 1.3 %
-       against 3.4 % for a cell, 30 seeds at tt), a replica wordline through
-       a copy of the decoder's last stage over a dummy row of 16 read-access
-       gates, and the replica column generated with the core.
+       against 3.4 % for a cell, 30 mismatch seeds at tt on the schematic,
+       from the same sizing runs, whose deck was not kept), a replica
+       wordline through a copy of the decoder's last stage over a dummy row
+       of 16 read-access gates, and the replica column generated with the
+       core.
      - Not built yet: the model, ``failprob`` and ``model_access`` come with
        the model step and stand in ``signoff/pending``.
    * - R5
@@ -129,9 +132,10 @@ the finding stands in ``signoff/pending``.
      - serious
      - The use contract requires SLEEP high from before VDD rises until VDD
        is valid.  With SLEEP high the PWROK latch is held clear.
-     - The header block bench ramps VDD from 0 with SLEEP high; PWROK peaks
-       at 0.10 to 0.16 V while VDD is below 0.65 V and then stays at 0 until
-       SLEEP falls (five corners).  The macro bench ``powerup`` ramps VDD
+     - The header block bench (``benches/header_block.sp``, schematic, run
+       by hand at the five corners, outside CI) ramps VDD from 0 with SLEEP
+       high; PWROK peaks at 0.10 to 0.16 V while VDD is below 0.65 V and
+       then stays at 0 until SLEEP falls.  The macro bench ``powerup`` ramps VDD
        and the driver supply from 0 V in 20 ns with SLEEP high, wakes,
        writes two rows and reads them back; project rows ``powerup_reads``,
        ``powerup_ready_early`` and ``powerup_ready_margin`` at tt.
