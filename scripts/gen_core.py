@@ -162,10 +162,13 @@ def generate(rows, segments):
             out.append(f"{f'xcell_r{row}_c{column}':<14s} " + " ".join(f"{net:<9s}" for net in nets) + " lvr_bitcell")
 
     # replica column
-    out += [""] + ruled("Replica column, wordlines off")
+    # Each cell is written to Q = 0 by its own wiring (WBL low, WBLB and WWL
+    # high), so its read gate is off as well as its read access and its
+    # leakage can never speed the replica.
+    out += [""] + ruled("Replica column, held at Q = 0, read stacks off")
     out.append("")
     for row in range(rows):
-        nets = ("VSS", "VSS", "VSS", replica_bitline.tap(row), "VSS", "VDD", "VSS")
+        nets = ("VSS", "VDD", "VDD", replica_bitline.tap(row), "VSS", "VDD", "VSS")
         out.append(f"{f'xreplica_r{row}':<14s} " + " ".join(f"{net:<9s}" for net in nets) + " lvr_bitcell")
 
     # replica groups at the far end of both replica lines
