@@ -9,8 +9,8 @@ CORNER  ?= tt
 TEMP    ?= 27
 SPEED   ?= 1
 CONFIG  := signoff/lavregbank.toml
-# sign-off runs this many ngspice decks side by side
-CORES   ?= 2
+# sign-off runs one ngspice deck on each core
+CORES   ?= $(shell nproc)
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -19,6 +19,7 @@ all: logic netlist stimulus
 
 include make/logic.mk
 include make/tables.mk
+include make/corners.mk
 
 # ============================================================================
 # Tools
@@ -61,9 +62,15 @@ sim: all
 # ============================================================================
 # Tests and sign-off
 # ============================================================================
+# Every configuration in signoff/ runs whole, each after the other so that
+# both have every core.  A failed one does not stop the next.
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run -j $(CORES) $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run -j $(CORES) $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
