@@ -235,8 +235,7 @@ def replica_rewiring(d):
     """Shapes that turn a bitcell into a replica cell: WBL and RWL to VSS,
     WBLB and WWL to VDD."""
     d.box("m1", -0.08, Y_RWL_M3 - 0.155, 0.08, H)
-    d.box("m1", TRACK_VSS - 0.105, -0.145, X_NMOS + 0.105, 0.145)
-    d.via1(TRACK_VSS, 0.0)
+    d.box("m2", TRACK_VSS - 0.1, H / 2 - 0.1, TRACK_WBL + 0.1, H / 2 + 0.1)
     d.box("m2", TRACK_WBLB - 0.1, H / 2 - 0.1, W + 0.1, H / 2 + 0.1)
 
 
