@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 ROWS    ?= 16
-SEG     ?= 8
+SEG     ?= 0
 CORNER  ?= tt
 TEMP    ?= 27
 SPEED   ?= 1
@@ -19,6 +19,7 @@ all: logic netlist stimulus
 
 include make/logic.mk
 include make/tables.mk
+include make/layout.mk
 
 # ============================================================================
 # Tools
@@ -29,7 +30,7 @@ install:
 	@for tool in ngspice yosys signoff patch; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "no ihp-sg13g2 under $(PDK_ROOT)" >&2; exit 1; }
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib gdstk
 
 # ============================================================================
 # Generated netlists and stimulus

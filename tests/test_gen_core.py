@@ -173,4 +173,5 @@ def test_bad_values_raise(rows, segments):
 
 
 def test_committed_netlist_is_current():
-    assert (ROOT / "spice" / "lvr_core.spice").read_text() == gen_core.generate(16, 8)
+    # the committed core is the LVS schematic of the drawn core, with no wire chains
+    assert (ROOT / "spice" / "lvr_core.spice").read_text() == gen_core.generate(16, 0)
