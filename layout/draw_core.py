@@ -506,7 +506,7 @@ GATE_PITCH  = READ_L + POLY_SP
 def draw_groups(top, replica_left, array_top):
     if len(GROUPS) != 2:
         raise SystemExit(f"the layout places two replica groups, gen_core has {len(GROUPS)}")
-    (_, _, stacks0, series0), (_, _, stacks1, series1) = GROUPS
+    (_, _, stacks0, series0), (_, _, stacks1, series1) = (group[:4] for group in GROUPS)
     half = READ_W / 2
     origin = replica_left + W + 1.1 + half
     strips0 = [origin + index * STRIP_PITCH for index in range(stacks0)]
@@ -548,9 +548,9 @@ def draw_groups(top, replica_left, array_top):
     top.via1(spine, Y_VDDP_RAIL)
 
     # first gates, one replica wordline each
-    for (_, wordline, _, _), strips, y_line, side in (
-            (GROUPS[0], strips0, array_top + Y_DUMMY_GATES[0], -1),
-            (GROUPS[1], strips1, array_top + Y_DUMMY_GATES[1], 1)):
+    for wordline, strips, y_line, side in (
+            (GROUPS[0][1], strips0, array_top + Y_DUMMY_GATES[0], -1),
+            (GROUPS[1][1], strips1, array_top + Y_DUMMY_GATES[1], 1)):
         y0, y1 = gate_y(0)
         x_contact = (strips[0] - half - 0.53) if side < 0 else (strips[-1] + half + 0.53)
         top.box("poly", min(x_contact, strips[0] - half - ENDCAP), y0,
