@@ -15,11 +15,12 @@ CORES   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all install netlist stimulus sim test clean
-all: logic netlist stimulus
+all: logic netlist stimulus layout
 
 include make/logic.mk
 include make/tables.mk
 include make/corners.mk
+include make/layout.mk
 
 # ============================================================================
 # Tools
@@ -30,13 +31,18 @@ install:
 	@for tool in ngspice yosys signoff patch; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "no ihp-sg13g2 under $(PDK_ROOT)" >&2; exit 1; }
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib gdstk==1.0.3
 
 # ============================================================================
 # Generated netlists and stimulus
 # ============================================================================
+# The drawn core's schematic has no wire chains (SEG=0) and is committed.
+# With SEG above 0 the chained netlist for schematic studies goes to build/.
 netlist:
-	$(PYTHON) scripts/gen_core.py --rows $(ROWS) --seg $(SEG) -o spice/lvr_core.spice
+	$(PYTHON) scripts/gen_core.py --rows $(ROWS) --seg 0 -o spice/lvr_core.spice
+	@if [ "$(SEG)" != 0 ]; then mkdir -p build/netlist && \
+	  echo "$(PYTHON) scripts/gen_core.py --rows $(ROWS) --seg $(SEG) -o build/netlist/lvr_core_seg$(SEG).spice" && \
+	  $(PYTHON) scripts/gen_core.py --rows $(ROWS) --seg $(SEG) -o build/netlist/lvr_core_seg$(SEG).spice; fi
 
 stimulus:
 	$(PYTHON) benches/preload.py
