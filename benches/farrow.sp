@@ -4,11 +4,13 @@
 * ----------------------------------------------------------------------------
 * Starts awake.  Edge 0 writes the word W to row 15 while reading row 0,
 * edge 1 reads row 15 while writing W to row 0, edge 2 writes ~W to row 15
-* while reading row 0, and edge 3 reads row 15.  Rows 0 and 15 start at ~W,
-* so both reads of row 15 move every RD bit.  W = 0xA5C3.  The inputs for
-* the next edge change 0.5 ns after each edge, as from a registered
-* sequencer, and the run ends one period after edge 3, past where
-* measure.py samples RD.
+* while reading row 0, edge 3 reads row 15, and edge 4 is idle with RD held.
+* Rows 0 and 15 start at ~W, so both reads of row 15 move every RD bit.
+* Rows 1 to 14 hold 0x00FF, so columns 0 to 7 have every unselected read
+* stack leaking into the bitline and columns 8 to 15 none.  W = 0xA5C3.
+* The inputs for the next edge change 0.5 ns after each edge, as from a
+* registered sequencer, and the run ends one period after edge 4, past
+* where measure.py samples RD.
 
 .param speed = 1
 .param tper  = {10n*(2-speed)}
@@ -62,6 +64,6 @@ VWD0   s_wd0   0 pwl(0 {vdd} {tc+1*tper} {vdd} {tc+1*tper+tedge} 0)
 * Run
 * ============================================================================
 * The step is left to the truncation error, up to 200 ps between edges.
-.tran 10p {t0+4*tper} 0 200p
+.tran 10p {t0+5*tper} 0 200p
 .include benches/save_pins.inc
 .end

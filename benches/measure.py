@@ -12,6 +12,7 @@ from the rows that the bench preloaded.
 import argparse
 import math
 import os
+import re
 import sys
 
 WORDS = 16
@@ -237,6 +238,38 @@ def so_hold_fails(waves, reads, vdd, hold):
     return fails
 
 
+def rd_hold_fails(waves, records, reads, vdd, period):
+    """RD bits that move or hold a wrong value across an idle edge after a read.
+
+    Every edge with neither RE nor WE that follows a read of known data is
+    checked from the edge to 0.95 period after it, against that read's word.
+    The bench must end with such an edge inside the run.
+    """
+    level = vdd / 2
+    known = [read for read in reads if read["word"] is not None]
+    checked = 0
+    fails = 0
+    for record in records:
+        if record["re"] or record["we"]:
+            continue
+        before = [read for read in known if read["edge"] < record["edge"]]
+        if not before:
+            continue
+        sample = record["edge"] + period - 0.05 * period
+        if sample > waves.time[-1]:
+            continue
+        word = before[-1]["word"]
+        checked += 1
+        for bit in range(BITS):
+            want = word >> bit & 1
+            moved = waves.crossings(f"rd{bit}", level, "either", record["edge"], sample)
+            wrong = (waves.value(f"rd{bit}", sample) > level) != bool(want)
+            fails += bool(moved) or wrong
+    if not checked:
+        raise MeasureError("no idle edge after a read inside the run")
+    return fails
+
+
 def ready_drops(waves, vdd, start):
     """Times READY falls below VDD/2 after start."""
     return len(waves.crossings("ready", vdd / 2, "fall", start))
@@ -274,6 +307,111 @@ def wake_time(waves, reads, vdd, period):
     return worst, ready_margin
 
 
+def wake_windows(waves, vdd):
+    """(SLEEP fall, READY rise after it) of each wake; the end of the run if READY never rises."""
+    level = vdd / 2
+    windows = []
+    for release in waves.crossings("sleep", level, "fall"):
+        rises = waves.crossings("ready", level, "rise", release)
+        windows.append((release, rises[0] if rises else waves.time[-1]))
+    if not windows:
+        raise MeasureError("SLEEP never falls")
+    return windows
+
+
+def peak(waves, name, start, stop):
+    """Highest value of a signal from start to stop, ends included."""
+    highest = max(waves.value(name, start), waves.value(name, stop))
+    for moment, value in zip(waves.time, waves[name]):
+        if start < moment < stop:
+            highest = max(highest, value)
+    return highest
+
+
+def wordline_peaks(waves, vdd):
+    """Highest RWL and highest WWL of any row while a wake waits for READY."""
+    highest = {"rwl": None, "wwl": None}
+    for start, stop in wake_windows(waves, vdd):
+        for port in highest:
+            for row in range(WORDS):
+                value = peak(waves, f"{port}{row}", start, stop)
+                if highest[port] is None or value > highest[port]:
+                    highest[port] = value
+    return highest["rwl"], highest["wwl"]
+
+
+def release_lead(waves, reads, vdd):
+    """Longest time from a SLEEP fall to the first read edge after it, at the pins."""
+    longest = None
+    for release, _ in wake_windows(waves, vdd):
+        after = [read["edge"] for read in reads if read["edge"] > release]
+        if not after:
+            raise MeasureError(f"no read after the wake at {release:.4g} s")
+        lead = after[0] - release
+        longest = lead if longest is None else max(longest, lead)
+    return longest
+
+
+def read_cells(path):
+    """Cell node levels printed at the end of a run, as {(row, column): (q, qb)}.
+
+    Each line is "q_r<row>_c<column> = <volts>" or the same with qb, and
+    every cell of the array must be there.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"no cell file {path}")
+    pattern = re.compile(r"^\s*(q|qb)_r(\d+)_c(\d+)\s*=\s*(\S+)\s*$")
+    levels = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip():
+                continue
+            match = pattern.match(line)
+            if not match:
+                raise MeasureError(f"{path}:{number}: unreadable line")
+            side, row, column, text = match.groups()
+            try:
+                value = float(text)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unreadable number") from None
+            if math.isnan(value):
+                raise MeasureError(f"{path}:{number}: not a number")
+            levels[(side, int(row), int(column))] = value
+    cells = {}
+    for row in range(WORDS):
+        for column in range(BITS):
+            try:
+                cells[(row, column)] = (levels[("q", row, column)], levels[("qb", row, column)])
+            except KeyError:
+                raise MeasureError(f"{path}: cell r{row} c{column} is missing") from None
+    return cells
+
+
+def final_contents(records, preload):
+    """Array contents after every write that the bench registered."""
+    contents = dict(preload)
+    for record in records:
+        if record["we"]:
+            contents[record["wa"]] = record["wd"]
+    return contents
+
+
+def smallest_split(cells, contents):
+    """Smallest Q - QB of a cell holding 1, or QB - Q of one holding 0, over the whole array.
+
+    A flipped cell gives a negative split.  Every row must be known.
+    """
+    smallest = None
+    for row in range(WORDS):
+        if contents.get(row) is None:
+            raise MeasureError(f"row {row} holds unknown data")
+        for column in range(BITS):
+            q, qb = cells[(row, column)]
+            split = q - qb if contents[row] >> column & 1 else qb - q
+            smallest = split if smallest is None else min(smallest, split)
+    return smallest
+
+
 def powerup_ready(waves, records, vdd, period):
     """READY rises before the first SLEEP fall, and READY's lead on the first access after it.
 
@@ -300,15 +438,28 @@ def powerup_ready(waves, records, vdd, period):
 # ============================================================================
 
 FARROW_WORD = 0xA5C3
+ONES = (1 << BITS) - 1
+
+# Columns 0 to 7 hold 1, so every read stack under them conducts to its
+# RBL, and columns 8 to 15 hold 0 with every read stack off.
+LEAK_WORD = 0x00FF
 
 
 def preload_of(bench, inverse):
-    if bench in ("farrow", "power"):
-        return {0: FARROW_WORD ^ 0xFFFF, 15: FARROW_WORD ^ 0xFFFF}
+    """The array at the start of a bench, every row known."""
+    if bench == "farrow":
+        rows = {row: LEAK_WORD for row in range(1, WORDS - 1)}
+        rows.update({0: FARROW_WORD ^ ONES, WORDS - 1: FARROW_WORD ^ ONES})
+        return rows
+    if bench == "power":
+        from power_stim import worst_preload
+        return worst_preload()
     if bench == "pattern":
         return {row: checker(row, 1 - inverse) for row in range(WORDS)}
     if bench == "wake":
-        return {15: FARROW_WORD}
+        rows = {row: LEAK_WORD for row in range(WORDS - 1)}
+        rows[WORDS - 1] = FARROW_WORD
+        return rows
     if bench == "powerup":
         return {}
     raise MeasureError(f"unknown bench {bench}")
@@ -327,6 +478,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="bench figures from pin waveforms")
     parser.add_argument("bench", choices=["farrow", "pattern", "wake", "power", "powerup"])
     parser.add_argument("--waves", default=None, help="wrdata file (default: $SIGNOFF_DIR/waves.txt)")
+    parser.add_argument("--cells", default=None, help="cell levels at the end (default: $SIGNOFF_DIR/cells.txt)")
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--speed", type=int, default=None)
     parser.add_argument("--inverse", type=int, default=None)
@@ -354,6 +506,7 @@ def main(argv=None):
             if args.bench == "farrow":
                 figures["t_access_ns"] = worst * 1e9 if worst is not None else 99.0
                 figures["so_hold_fails"] = so_hold_fails(waves, reads, vdd, 50e-12)
+                figures["rd_hold_fails"] = rd_hold_fails(waves, records, reads, vdd, period)
             if args.bench in ("pattern", "power"):
                 figures["ready_drops"] = ready_drops(waves, vdd, records[0]["edge"])
 
@@ -361,6 +514,16 @@ def main(argv=None):
             worst, margin = wake_time(waves, reads, vdd, period)
             figures["t_wake_ns"] = worst * 1e9 if worst is not None else 99.0
             figures["ready_margin_ns"] = margin * 1e9 if margin is not None else -99.0
+            figures["t_wu_ns"] = release_lead(waves, reads, vdd) * 1e9
+            rwl, wwl = wordline_peaks(waves, vdd)
+            figures["rwl_max_v"] = rwl
+            figures["wwl_max_v"] = wwl
+            figures["wordline_max_v"] = max(rwl, wwl)
+            figures["vddp_at_release_v"] = max(waves.value("vddp", release)
+                                               for release, _ in wake_windows(waves, vdd))
+            cells_path = args.cells or os.path.join(environment("SIGNOFF_DIR"), "cells.txt")
+            contents = final_contents(records, preload_of(args.bench, inverse))
+            figures["cells_split_v"] = smallest_split(read_cells(cells_path), contents)
 
         if args.bench == "powerup":
             early, margin = powerup_ready(waves, records, vdd, period)

@@ -1,10 +1,12 @@
 * power: simultaneous read and write at SPEED=1, 100 MHz
 * ----------------------------------------------------------------------------
-* power.sp    Supply power over eight cycles of random traffic
+* power.sp    Supply power, worst data and random traffic
 * ----------------------------------------------------------------------------
-* Starts awake.  Ten edges read and write different rows with pseudo-random
-* rows and data.  The macro's VDD charge over the last eight cycles gives the
-* power, and the pin drivers run from their own supply.
+* Starts awake with every row preloaded.  Edges 0 to 9 read and write with
+* every data bit toggling (p_total_mw), and edges 10 to 19 with pseudo-random
+* rows and data (p_random_mw); stim_power.inc has both.  Each figure is the
+* macro's VDD charge over the last eight cycles of its ten, and the pin
+* drivers run from their own supply.
 
 .param speed = 1
 .param tper  = {10n*(2-speed)}
@@ -15,7 +17,7 @@
 .include benches/macro_pins.inc
 .include benches/supplies.inc
 .include benches/awake.inc
-.include benches/preload_farrow.inc
+.include benches/preload_power.inc
 .include benches/stim_power.inc
 
 * ============================================================================
@@ -31,19 +33,23 @@ VWE    s_we    0 {vdd}
 * Run
 * ============================================================================
 * The step is left to the truncation error, up to 200 ps between edges.
-.tran 10p {t0+10*tper} 0 200p
+.tran 10p {t0+20*tper} 0 200p
 .save i(VVDD)
 .include benches/save_pins.inc
 
 * The charge is measured in a control section after the run of
 * save_pins.inc: a .meas card beside a control section makes ngspice in
 * batch mode run the whole transient a second time.
-.csparam q_from  = {t0+2*tper}
-.csparam q_to    = {t0+10*tper}
-.csparam p_scale = {-vdd/(8*tper)*1e3}
+.csparam worst_from  = {t0+2*tper}
+.csparam worst_to    = {t0+10*tper}
+.csparam random_from = {t0+12*tper}
+.csparam random_to   = {t0+20*tper}
+.csparam p_scale     = {-vdd/(8*tper)*1e3}
 .control
-meas tran q_vdd integ i(VVDD) from=$&q_from to=$&q_to
-let p_total_mw = q_vdd*p_scale
-print p_total_mw
+meas tran q_worst integ i(VVDD) from=$&worst_from to=$&worst_to
+meas tran q_random integ i(VVDD) from=$&random_from to=$&random_to
+let p_total_mw = q_worst*p_scale
+let p_random_mw = q_random*p_scale
+print p_total_mw p_random_mw
 .endc
 .end

@@ -1,20 +1,36 @@
 * wake: header release to the first correct read of retained data
 * ----------------------------------------------------------------------------
-* wake.sp    Two wakes, each read of row 15 first
+* wake.sp    Two wakes, each reading row 15 first
 * ----------------------------------------------------------------------------
-* Starts asleep with row 15 holding W (0xA5C3) and VDDP collapsed.  SLEEP
-* falls 0.3 ns after edge 0 and RE rises with it, so edge 1 reads row 15.
-* The 0.3 ns stands for the clock-to-output delay of the sequencer's
-* register: at ss_cold the pin buffers put the macro's CLK 0.22 ns after
-* its source, and a change at 0.1 ns reached the pins with edge 0.
-* Edge 2 writes ~W to row 15, edge 3 is idle, SLEEP rises after it, and the
-* macro sleeps about 50 ns, until 1 ns after edge 8.  RE rises with that
-* release, so edge 9 reads row 15 again.  The sequencer does not wait for
-* READY, and measure.py checks that READY rose 0.5 ns before each read.
+* Starts asleep with every row preloaded (row 15 holds W = 0xA5C3, rows 0
+* to 14 hold 0x00FF) and VDDP collapsed.  Edge 0 passes while asleep.
+* SLEEP falls t_WU before edge 1 and RE rises with it, as the use contract
+* allows, so edge 1 reads row 15 without waiting for READY.  Edge 2 writes
+* ~W to row 15, edge 3 is idle, SLEEP rises 0.3 ns after it, and the clock
+* stops.  After tsleep the clock restarts with an idle edge, SLEEP falls
+* t_WU before the next edge, and that edge reads row 15 again.  measure.py
+* checks READY against each read edge, the wordlines while READY is low,
+* and every cell against its expected data at the end (cells_end.inc).
+*
+* SLEEP leaves its source twu before the read edge's source plus tskew,
+* since the CLK pin's buffer drives the whole clock load and lags the SLEEP
+* pin's.  tskew keeps t_WU at the pins (t_wu_ns) at or below 8 ns.
 
-.param speed = 1
-.param tper  = {10n*(2-speed)}
-.param tedge = 50p
+.param speed  = 1
+.param tper   = {10n*(2-speed)}
+.param tedge  = 50p
+.param twu    = 8n
+.param tskew  = 0.2n
+.param tsleep = 1u
+.param t0     = 1n
+
+* edges 1 and 3 of the first clock, SLEEP's rise, second read edge
+.param te1    = {t0+tper}
+.param te3    = {t0+3*tper}
+.param tup    = {te3+0.3n}
+.param ter    = {tup+tsleep+twu}
+.param tw1    = {te1-twu+tskew}
+.param tw2    = {ter-twu+tskew}
 
 .include benches/macro_pins.inc
 .include benches/supplies.inc
@@ -24,15 +40,19 @@
 * ============================================================================
 * Stimulus
 * ============================================================================
-VCLK   s_clk   0 pulse(0 {vdd} 0 {tedge} {tedge} {tper/2-tedge} {tper})
-VSLEEP s_sleep 0 pwl(0 {vdd} 0.3n {vdd} {0.3n+tedge} 0
-+                    {3*tper+0.3n} 0 {3*tper+0.3n+tedge} {vdd}
-+                    {8*tper+1n} {vdd} {8*tper+1n+tedge} 0)
+* Two bursts of clock in series: edges 0 to 3, then an idle edge and the
+* second read edge.  The clock is stopped while the macro sleeps.
+VCLK   s_clk   clk_b 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tper/2-tedge} {tper} 4)
+VCLKB  clk_b   0     0 pulse(0 {vdd} {ter-tper} {tedge} {tedge} {tper/2-tedge} {tper} 2)
+
+VSLEEP s_sleep 0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0
++                    {tup} 0 {tup+tedge} {vdd}
++                    {tw2} {vdd} {tw2+tedge} 0)
 VSPEED s_speed 0 {speed*vdd}
 
-VRE    s_re    0 pwl(0 0 0.3n 0 {0.3n+tedge} {vdd} {1.5*tper} {vdd} {1.5*tper+tedge} 0
-+                    {8*tper+1n} 0 {8*tper+1n+tedge} {vdd} {9.5*tper} {vdd} {9.5*tper+tedge} 0)
-VWE    s_we    0 pwl(0 0 {1.5*tper} 0 {1.5*tper+tedge} {vdd} {2.5*tper} {vdd} {2.5*tper+tedge} 0)
+VRE    s_re    0 pwl(0 0 {tw1} 0 {tw1+tedge} {vdd} {te1+0.5n} {vdd} {te1+0.5n+tedge} 0
++                    {tw2} 0 {tw2+tedge} {vdd} {ter+0.5n} {vdd} {ter+0.5n+tedge} 0)
+VWE    s_we    0 pwl(0 0 {te1+0.5n} 0 {te1+0.5n+tedge} {vdd} {te1+tper+0.5n} {vdd} {te1+tper+0.5n+tedge} 0)
 
 * row 15 on both ports
 VRA3   s_ra3   0 {vdd}
@@ -65,7 +85,39 @@ VWD0   s_wd0   0 0
 * ============================================================================
 * Run
 * ============================================================================
-* The step is left to the truncation error, up to 200 ps between edges.
-.tran 10p {10*tper} 0 200p
-.include benches/save_pins.inc
+* The step is left to the truncation error, up to 1 ns, so that the sleep
+* costs few points.  Clock and pin edges are breakpoints of their sources.
+.tran 10p {ter+tper} 0 1n
+
+* pins, wordlines at their drivers, VDDP
+.save v(clk) v(re) v(we) v(sleep) v(ready) v(xdut.lclk) v(xdut.vddp)
++ v(ra3) v(ra2) v(ra1) v(ra0) v(wa3) v(wa2) v(wa1) v(wa0)
++ v(wd15) v(wd14) v(wd13) v(wd12) v(wd11) v(wd10) v(wd9) v(wd8)
++ v(wd7) v(wd6) v(wd5) v(wd4) v(wd3) v(wd2) v(wd1) v(wd0)
++ v(rd15) v(rd14) v(rd13) v(rd12) v(rd11) v(rd10) v(rd9) v(rd8)
++ v(rd7) v(rd6) v(rd5) v(rd4) v(rd3) v(rd2) v(rd1) v(rd0)
++ v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7)
++ v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15)
++ v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7)
++ v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
+
+* The waveforms are written at the simulator's own points: a 10 ps grid
+* over the sleep would be far larger than the run needs.
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waves.txt v(clk) v(re) v(we) v(sleep) v(ready) v(xdut.lclk) v(xdut.vddp)
++ v(ra3) v(ra2) v(ra1) v(ra0) v(wa3) v(wa2) v(wa1) v(wa0)
++ v(wd15) v(wd14) v(wd13) v(wd12) v(wd11) v(wd10) v(wd9) v(wd8)
++ v(wd7) v(wd6) v(wd5) v(wd4) v(wd3) v(wd2) v(wd1) v(wd0)
++ v(rd15) v(rd14) v(rd13) v(rd12) v(rd11) v(rd10) v(rd9) v(rd8)
++ v(rd7) v(rd6) v(rd5) v(rd4) v(rd3) v(rd2) v(rd1) v(rd0)
++ v(xdut.rwl0) v(xdut.rwl1) v(xdut.rwl2) v(xdut.rwl3) v(xdut.rwl4) v(xdut.rwl5) v(xdut.rwl6) v(xdut.rwl7)
++ v(xdut.rwl8) v(xdut.rwl9) v(xdut.rwl10) v(xdut.rwl11) v(xdut.rwl12) v(xdut.rwl13) v(xdut.rwl14) v(xdut.rwl15)
++ v(xdut.wwl0) v(xdut.wwl1) v(xdut.wwl2) v(xdut.wwl3) v(xdut.wwl4) v(xdut.wwl5) v(xdut.wwl6) v(xdut.wwl7)
++ v(xdut.wwl8) v(xdut.wwl9) v(xdut.wwl10) v(xdut.wwl11) v(xdut.wwl12) v(xdut.wwl13) v(xdut.wwl14) v(xdut.wwl15)
+.endc
+
+.include benches/cells_end.inc
 .end

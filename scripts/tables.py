@@ -6,6 +6,7 @@
 import argparse
 import csv
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -50,7 +51,10 @@ FO4_PERIOD_NS = 2.0
 FO4_EDGE_PS   = 50
 
 GMID_COLUMNS = ("device", "l_um", "vgs_v", "id_a", "gm_s", "gm_over_id", "id_over_w_a_per_um")
-FO4_COLUMNS  = ("cell", "wn_um", "wp_um", "l_um", "rise_ps", "fall_ps", "mean_ps")
+FO4_COLUMNS  = ("cell", "wn_um", "wp_um", "l_um", "rise_ps", "fall_ps", "mean_ps", "liberty_ps")
+
+# The kit's typical Liberty (1.20 V, 25 C) stands beside the tt corner
+LIBERTY_CORNER = "tt"
 
 
 # ----------------------------------------------------------------------------
@@ -66,6 +70,7 @@ def kit_paths():
         "models": kit / "libs.tech/ngspice/models",
         "spiceinit": kit / "libs.tech/ngspice/.spiceinit",
         "stdcell": kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        "liberty": kit / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
     }
     for path in paths.values():
         if not path.exists():
@@ -145,11 +150,16 @@ def fo4_deck(corner, models, stdcell):
         "",
     ]
 
-    # shaper, device under test, four loads, sixteen second loads
+    # two shapers, device under test, four loads, sixteen second loads
+    # Each shaper drives four inputs, so the device sees the edge of an FO4
+    # chain rather than the source's.
     saves = []
     for cell, _, _, _ in FO4_CELLS:
         tag = cell
-        lines.append(f"x{tag}_shape a_{tag} in vdd 0 {cell}")
+        lines.append(f"x{tag}_shape1 s_{tag} in vdd 0 {cell}")
+        lines.append(f"x{tag}_shape2 a_{tag} s_{tag} vdd 0 {cell}")
+        for k in range(3):
+            lines.append(f"x{tag}_first{k} first{k}_{tag} s_{tag} vdd 0 {cell}")
         lines.append(f"x{tag}_dut y_{tag} a_{tag} vdd 0 {cell}")
         for k in range(3):
             lines.append(f"x{tag}_side{k} side{k}_{tag} a_{tag} vdd 0 {cell}")
@@ -263,6 +273,104 @@ def inverter_delays(time, vin, vout, vdd):
 
 
 # ----------------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------------
+
+def liberty_group(text, kind, name):
+    """Body of the first group "kind (name) { ... }" in Liberty text."""
+    pattern = re.compile(rf"\b{kind}\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*\{{")
+    match = pattern.search(text)
+    if not match:
+        raise TableError(f"Liberty has no {kind} {name}")
+    depth = 1
+    index = match.end()
+    while depth and index < len(text):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        index += 1
+    if depth:
+        raise TableError(f"Liberty {kind} {name} is not closed")
+    return text[match.end():index - 1]
+
+
+def liberty_numbers(text, key):
+    """Numbers of a complex attribute such as index_1 ("0.1, 0.2") or values ("..", "..")."""
+    match = re.search(rf"\b{key}\s*\(([^)]*)\)", text)
+    if not match:
+        raise TableError(f"Liberty table has no {key}")
+    body = match.group(1).replace("\\", " ").replace('"', " ")
+    try:
+        return [float(field) for field in body.replace(",", " ").split()]
+    except ValueError:
+        raise TableError(f"Liberty {key} holds a field that is not a number") from None
+
+
+def liberty_table(text, library, kind):
+    """One timing table of a cell as (slews, loads, values) in ns and pF."""
+    match = re.search(rf"\b{kind}\s*\(\s*\"?(\w+)\"?\s*\)\s*\{{", text)
+    if not match:
+        raise TableError(f"Liberty timing has no {kind}")
+    template = liberty_group(library, "lu_table_template", match.group(1))
+    body = liberty_group(text, kind, match.group(1))
+    variables = [re.search(rf"variable_{n}\s*:\s*(\w+)", template) for n in (1, 2)]
+    if not all(variables):
+        raise TableError(f"Liberty template {match.group(1)} is not two-dimensional")
+    order = [variable.group(1) for variable in variables]
+    first = liberty_numbers(body if "index_1" in body else template, "index_1")
+    second = liberty_numbers(body if "index_2" in body else template, "index_2")
+    values = np.array(liberty_numbers(body, "values"))
+    if values.size != len(first) * len(second):
+        raise TableError(f"Liberty {kind} holds {values.size} values for a {len(first)}x{len(second)} table")
+    values = values.reshape(len(first), len(second))
+    if order == ["input_net_transition", "total_output_net_capacitance"]:
+        return np.array(first), np.array(second), values
+    if order == ["total_output_net_capacitance", "input_net_transition"]:
+        return np.array(second), np.array(first), values.T
+    raise TableError(f"Liberty template variables {order} are not slew and load")
+
+
+def bilinear(table, slew, load):
+    slews, loads, values = table
+    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+        raise TableError(f"slew {slew:.4g} ns or load {load:.4g} pF is outside the Liberty table")
+    i = min(max(np.searchsorted(slews, slew) - 1, 0), len(slews) - 2)
+    j = min(max(np.searchsorted(loads, load) - 1, 0), len(loads) - 2)
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+            + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def liberty_fo4(library, cell, pin="A", fanout=4):
+    """Mean FO4 delay in ps of an inverter from its Liberty tables.
+
+    The load is fanout copies of the input pin.  The input slew of each edge
+    is the output slew of the opposite edge, iterated until the chain of
+    identical stages settles.
+    """
+    body = liberty_group(library, "cell", cell)
+    capacitance = re.search(r"\bcapacitance\s*:\s*([0-9.eE+-]+)", liberty_group(body, "pin", pin))
+    if not capacitance:
+        raise TableError(f"Liberty pin {cell}/{pin} has no capacitance")
+    load = fanout * float(capacitance.group(1))
+    timing = body[body.index("timing"):]
+    tables = {kind: liberty_table(timing, library, kind)
+              for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    rise_slew = fall_slew = tables["rise_transition"][0][0]
+    for _ in range(100):
+        new_rise = bilinear(tables["rise_transition"], fall_slew, load)
+        new_fall = bilinear(tables["fall_transition"], rise_slew, load)
+        settled = abs(new_rise - rise_slew) < 1e-7 and abs(new_fall - fall_slew) < 1e-7
+        rise_slew, fall_slew = new_rise, new_fall
+        if settled:
+            break
+    else:
+        raise TableError(f"Liberty slews of {cell} do not settle")
+    rise = bilinear(tables["cell_rise"], fall_slew, load)
+    fall = bilinear(tables["cell_fall"], rise_slew, load)
+    return (rise + fall) / 2 * 1e3
+
+
+# ----------------------------------------------------------------------------
 # runs
 # ----------------------------------------------------------------------------
 
@@ -299,7 +407,8 @@ def gmid_rows(corner, folder):
     return rows
 
 
-def fo4_rows(corner, folder):
+def fo4_rows(corner, folder, liberty=None):
+    """One row a cell; liberty_ps is the kit's figure where a Liberty text is given and has the cell."""
     names = []
     for cell, _, _, _ in FO4_CELLS:
         names += [f"v(a_{cell})", f"v(y_{cell})"]
@@ -308,8 +417,9 @@ def fo4_rows(corner, folder):
     for cell, wn, wp, length in FO4_CELLS:
         rise, fall = inverter_delays(data["scale"], data[f"v(a_{cell})"], data[f"v(y_{cell})"], corner.vdd)
         rise_ps, fall_ps = rise * 1e12, fall * 1e12
+        kit = f"{liberty_fo4(liberty, cell):.2f}" if liberty is not None and cell.startswith("sg13g2_") else ""
         rows.append((cell, f"{wn:.2f}", f"{wp:.2f}", f"{length:.2f}",
-                     f"{rise_ps:.2f}", f"{fall_ps:.2f}", f"{(rise_ps + fall_ps) / 2:.2f}"))
+                     f"{rise_ps:.2f}", f"{fall_ps:.2f}", f"{(rise_ps + fall_ps) / 2:.2f}", kit))
     return rows
 
 
@@ -378,9 +488,11 @@ def main(argv=None):
         for corner in corners:
             folder = out / "run" / corner.name
             write_csv(out / f"gmid_{corner.name}.csv", GMID_COLUMNS, gmid_rows(corner, folder))
-            rows = fo4_rows(corner, folder)
+            liberty = paths["liberty"].read_text() if corner.name == LIBERTY_CORNER else None
+            rows = fo4_rows(corner, folder, liberty)
             write_csv(out / f"fo4_{corner.name}.csv", FO4_COLUMNS, rows)
-            summary = ", ".join(f"{r[0]} {r[6]} ps" for r in rows)
+            summary = ", ".join(f"{r[0]} {r[6]} ps" + (f" (typical Liberty {r[7]} ps)" if r[7] else "")
+                                for r in rows)
             print(f"tables: {corner.name} FO4 mean {summary}")
 
         if "tt" in args.corners:

@@ -34,14 +34,20 @@ def step(t, moment, before, after, edge=50e-12):
     return before + (after - before) * (t - moment) / edge
 
 
-def farrow_waves(path, access_rise=1.5e-9, access_fall=1.5e-9, corrupt_bit=None, sleep_fall=None):
-    """Edges at 10, 20, 30, 40 ns as in farrow; RD follows after the given access."""
+def farrow_waves(path, access_rise=1.5e-9, access_fall=1.5e-9, corrupt_bit=None, sleep_fall=None,
+                 idle_flip_bit=None, glitch=None):
+    """Edges at 10, 20, 30, 40 and 50 ns as in farrow; RD follows after the given access.
+
+    Edge 5 is idle.  idle_flip_bit flips one RD bit 2 ns after it, and
+    glitch = (name, time, level) adds a 1 ns triangle on a wordline.
+    """
     rows = {1: (0, 15, WORD), 2: (15, 0, WORD), 3: (0, 15, WORD ^ 0xFFFF), 4: (15, None, None)}
     truth = {1: WORD ^ 0xFFFF, 2: WORD, 3: WORD, 4: WORD ^ 0xFFFF}
-    names = ["clk", "re", "we", "sleep", "ready", "lclk"]
+    names = ["clk", "re", "we", "sleep", "ready", "lclk", "vddp"]
     names += [f"ra{i}" for i in range(4)] + [f"wa{i}" for i in range(4)]
     names += [f"wd{i}" for i in range(16)] + [f"rd{i}" for i in range(16)] + [f"so{i}" for i in range(16)]
-    end = 5 * PERIOD
+    names += [f"rwl{i}" for i in range(16)] + [f"wwl{i}" for i in range(16)]
+    end = 6 * PERIOD
     lines = ["time " + " ".join(f"v({name})" for name in names)]
     t = 0.0
     while t <= end + STEP / 2:
@@ -59,6 +65,12 @@ def farrow_waves(path, access_rise=1.5e-9, access_fall=1.5e-9, corrupt_bit=None,
             values[f"wd{i}"] = level(data is not None and data >> i & 1)
         values["sleep"] = step(t, 0.1e-9, VDD, 0.0) if sleep_fall is None else step(t, sleep_fall, VDD, 0.0)
         values["ready"] = step(t, 6e-9, 0.0, VDD)
+        values["vddp"] = VDD
+        for i in range(16):
+            values[f"rwl{i}"] = values[f"wwl{i}"] = 0.0
+        if glitch is not None:
+            name, moment, peak = glitch
+            values[name] = max(0.0, peak * (1 - abs(t - moment) / 0.5e-9))
         values["lclk"] = 0.0
         for edge in range(1, 5):
             opened = edge * PERIOD + 1.0e-9
@@ -75,6 +87,8 @@ def farrow_waves(path, access_rise=1.5e-9, access_fall=1.5e-9, corrupt_bit=None,
                 if t >= edge * PERIOD + 0.5e-9:
                     so = level(want)
                 value = step(t, moment, value, level(want))
+            if bit == idle_flip_bit:
+                value = step(t, 5 * PERIOD + 2e-9, value, VDD - value)
             values[f"rd{bit}"] = value
             values[f"so{bit}"] = so
         lines.append(f"{t:.6e} " + " ".join(f"{values[name]:.6e}" for name in names))
@@ -170,7 +184,7 @@ def test_powerup_ready_before_the_wake(tmp_path, sleep_fall, early, margin_ns):
 
 
 def test_powerup_without_a_wake_fails(tmp_path):
-    path = farrow_waves(tmp_path / "w.txt", sleep_fall=60e-9)
+    path = farrow_waves(tmp_path / "w.txt", sleep_fall=70e-9)
     assert measure.main(["powerup", "--waves", path, "--vdd", "1.2", "--speed", "1"]) == 2
 
 
@@ -184,6 +198,151 @@ def test_same_row_collision_is_refused():
     records = [{"edge": 1e-9, "re": True, "we": True, "ra": 3, "wa": 3, "wd": 0}]
     with pytest.raises(measure.MeasureError):
         measure.expected_reads(records, {})
+
+
+# ============================================================================
+# RD held across the idle edge
+# ============================================================================
+
+def test_rd_holds_at_the_idle_edge(tmp_path):
+    figures = figures_of(farrow_waves(tmp_path / "w.txt"))
+    assert figures["rd_hold_fails"] == 0
+
+
+def test_rd_moving_after_the_idle_edge_is_counted(tmp_path):
+    figures = figures_of(farrow_waves(tmp_path / "w.txt", idle_flip_bit=11))
+    assert figures["rd_hold_fails"] == 1
+    assert figures["bits_ok"] == 32
+
+
+def test_run_without_an_idle_edge_fails(tmp_path):
+    # cut the run before the idle edge's sample point
+    path = farrow_waves(tmp_path / "w.txt")
+    lines = open(path).read().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) < 5.5 * PERIOD]
+    open(path, "w").write("\n".join(lines[:1] + kept) + "\n")
+    assert measure.main(["farrow", "--waves", path, "--vdd", "1.2", "--speed", "1"]) == 2
+
+
+# ============================================================================
+# Wake: wordlines, release lead and cells
+# ============================================================================
+
+def wake_waves(tmp_path, glitch=None):
+    # SLEEP falls at 0.1 ns, READY rises at 6 ns, first read edge at 10 ns
+    path = farrow_waves(tmp_path / "w.txt", glitch=glitch)
+    return measure.Waves(path)
+
+
+@pytest.mark.parametrize("name, rwl, wwl", [("rwl3", 0.15, 0.0), ("wwl12", 0.0, 0.15)])
+def test_wordline_peak_while_ready_is_low(tmp_path, name, rwl, wwl):
+    waves = wake_waves(tmp_path, glitch=(name, 3e-9, 0.15))
+    found_rwl, found_wwl = measure.wordline_peaks(waves, VDD)
+    assert found_rwl == pytest.approx(rwl, abs=2e-3)
+    assert found_wwl == pytest.approx(wwl, abs=2e-3)
+
+
+def test_wordline_after_ready_is_not_counted(tmp_path):
+    waves = wake_waves(tmp_path, glitch=("wwl5", 8e-9, 0.9))
+    assert measure.wordline_peaks(waves, VDD) == (pytest.approx(0.0), pytest.approx(0.0))
+
+
+def test_release_lead(tmp_path):
+    waves = wake_waves(tmp_path)
+    records = measure.cycles(waves, VDD)
+    reads = measure.expected_reads(records, measure.preload_of("farrow", 0))
+    # SLEEP crosses at 0.125 ns, the first read edge at 10.025 ns
+    assert measure.release_lead(waves, reads, VDD) == pytest.approx(9.9e-9, abs=0.02e-9)
+
+
+def write_cells(path, contents, flipped=(), low=(), skip=()):
+    lines = []
+    for row in range(16):
+        for column in range(16):
+            if (row, column) in skip:
+                continue
+            bit = contents[row] >> column & 1
+            if (row, column) in flipped:
+                bit ^= 1
+            q, qb = (1.2, 0.0) if bit else (0.0, 1.2)
+            if (row, column) in low:
+                q, qb = (0.8, 0.3) if bit else (0.3, 0.8)
+            lines.append(f"q_r{row}_c{column} = {q:.6e}")
+            lines.append(f"qb_r{row}_c{column} = {qb:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_cells_split_known(tmp_path):
+    contents = measure.preload_of("wake", 0)
+    cells = measure.read_cells(write_cells(tmp_path / "c.txt", contents, low=[(4, 2), (9, 13)]))
+    assert measure.smallest_split(cells, contents) == pytest.approx(0.5)
+
+
+def test_flipped_cell_splits_negative(tmp_path):
+    contents = measure.preload_of("wake", 0)
+    cells = measure.read_cells(write_cells(tmp_path / "c.txt", contents, flipped=[(15, 7)], low=[(3, 3)]))
+    assert measure.smallest_split(cells, contents) == pytest.approx(-1.2)
+
+
+def test_missing_cell_fails(tmp_path):
+    path = write_cells(tmp_path / "c.txt", measure.preload_of("wake", 0), skip=[(8, 8)])
+    with pytest.raises(measure.MeasureError):
+        measure.read_cells(path)
+
+
+def test_garbled_cell_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_cells(os.path.join(CASES, "cells_garbled.txt"))
+
+
+def test_unknown_row_fails(tmp_path):
+    contents = measure.preload_of("wake", 0)
+    cells = measure.read_cells(write_cells(tmp_path / "c.txt", contents))
+    del contents[6]
+    with pytest.raises(measure.MeasureError):
+        measure.smallest_split(cells, contents)
+
+
+def test_final_contents_follow_the_writes():
+    records = [{"edge": 1e-9, "re": False, "we": True, "ra": 0, "wa": 15, "wd": 0x1234},
+               {"edge": 2e-9, "re": True, "we": False, "ra": 15, "wa": 3, "wd": 0xFFFF}]
+    contents = measure.final_contents(records, {15: 0xAAAA, 3: 0x5555})
+    assert contents == {15: 0x1234, 3: 0x5555}
+
+
+def test_wake_command_prints_its_checks(tmp_path):
+    path = farrow_waves(tmp_path / "w.txt", glitch=("rwl9", 2e-9, 0.12))
+    waves = measure.Waves(path)
+    records = measure.cycles(waves, VDD)
+    contents = measure.final_contents(records, measure.preload_of("wake", 0))
+    cells = write_cells(tmp_path / "c.txt", contents, low=[(0, 0)])
+    figures = figures_of(path, "wake", ["--cells", cells])
+    assert figures["rwl_max_v"] == pytest.approx(0.12, abs=2e-3)
+    assert figures["wordline_max_v"] == pytest.approx(0.12, abs=2e-3)
+    assert figures["cells_split_v"] == pytest.approx(0.5)
+    assert figures["vddp_at_release_v"] == pytest.approx(VDD)
+
+
+def test_wake_without_cell_file_fails(tmp_path):
+    path = farrow_waves(tmp_path / "w.txt")
+    code = measure.main(["wake", "--waves", path, "--cells", str(tmp_path / "none.txt"), "--vdd", "1.2"])
+    assert code == 2
+
+
+# ============================================================================
+# Preloads
+# ============================================================================
+
+def test_every_reading_bench_preloads_every_row():
+    for bench in ("farrow", "pattern", "wake", "power"):
+        assert sorted(measure.preload_of(bench, 0)) == list(range(16))
+
+
+def test_farrow_leak_pattern():
+    rows = measure.preload_of("farrow", 0)
+    assert rows[0] == rows[15] == WORD ^ 0xFFFF
+    assert all(rows[row] == 0x00FF for row in range(1, 15))
 
 
 # ============================================================================

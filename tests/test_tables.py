@@ -156,3 +156,58 @@ def test_locked_corners():
     assert [(c.name, c.process, c.vdd, c.temp) for c in tables.CORNERS] == [
         ("tt", "tt", 1.20, 27), ("ss_cold", "ss", 1.08, -40), ("ff_hot", "ff", 1.32, 85),
         ("sf_hot", "sf", 1.08, 85), ("fs_hot", "fs", 1.08, 85)]
+
+
+# ----------------------------------------------------------------------------
+# Liberty FO4
+# ----------------------------------------------------------------------------
+# The known-answer library has linear tables: rise slew 0.02 + 2 C, fall
+# slew 0.01 + C, cell_rise 0.01 + 0.5 s + C, cell_fall 0.005 + 0.25 s + 2 C
+# (ns, pF), and an input pin of 5 fF (its rise_capacitance of 9 fF must not
+# be taken).  At four loads, 20 fF, the chain settles at 60 ps rise and
+# 30 ps fall slews, so rise is 45 ps, fall 60 ps and the mean 52.5 ps.
+
+@pytest.mark.parametrize("case", ["liberty_known.lib", "liberty_known_swapped.lib"])
+def test_liberty_fo4_known_answer(case):
+    text = (CASES / case).read_text()
+    assert tables.liberty_fo4(text, "test_inv") == pytest.approx(52.5, abs=1e-6)
+
+
+def test_liberty_fo4_fanout_scales_the_load():
+    # at fanout 2 (10 fF): slews 40 and 20 ps, rise 30 ps, fall 35 ps
+    text = (CASES / "liberty_known.lib").read_text()
+    assert tables.liberty_fo4(text, "test_inv", fanout=2) == pytest.approx(32.5, abs=1e-6)
+
+
+def test_bilinear_corners_and_middle():
+    table = (np.array([0.0, 1.0]), np.array([0.0, 2.0]), np.array([[1.0, 3.0], [5.0, 7.0]]))
+    assert tables.bilinear(table, 0.0, 2.0) == pytest.approx(3.0)
+    assert tables.bilinear(table, 1.0, 0.0) == pytest.approx(5.0)
+    assert tables.bilinear(table, 0.5, 1.0) == pytest.approx(4.0)
+
+
+def test_bilinear_outside_fails():
+    table = (np.array([0.0, 1.0]), np.array([0.0, 2.0]), np.array([[1.0, 3.0], [5.0, 7.0]]))
+    with pytest.raises(tables.TableError):
+        tables.bilinear(table, 1.5, 1.0)
+
+
+@pytest.mark.parametrize("case", ["liberty_garbled.lib", "liberty_short_table.lib"])
+def test_garbled_liberty_fails(case):
+    with pytest.raises(tables.TableError):
+        tables.liberty_fo4((CASES / case).read_text(), "test_inv")
+
+
+def test_missing_liberty_cell_fails():
+    with pytest.raises(tables.TableError):
+        tables.liberty_fo4((CASES / "liberty_known.lib").read_text(), "test_inv_2")
+
+
+def test_fo4_deck_has_two_shaping_stages():
+    deck = tables.fo4_deck(tables.CORNERS[0], "/models", "/cells.spice")
+    for cell, _, _, _ in tables.FO4_CELLS:
+        assert f"x{cell}_shape1 s_{cell} in vdd 0 {cell}\n" in deck
+        assert f"x{cell}_shape2 a_{cell} s_{cell} vdd 0 {cell}\n" in deck
+        assert deck.count(f" s_{cell} vdd 0 {cell}\n") == 4
+        assert deck.count(f" a_{cell} vdd 0 {cell}\n") == 4
+        assert deck.count(f" y_{cell} vdd 0 {cell}\n") == 4
