@@ -12,6 +12,11 @@
 * checks READY against each read edge, the wordlines while READY is low,
 * and every cell against its expected data at the end (cells_end.inc).
 *
+* The 3 us sleep lets VDDP fall to about half of VDD at ff_hot, so that the
+* second wake restarts a discharged periphery through the VDDP detector.  At
+* the cold corners VDDP hardly falls in any affordable run; there the first
+* wake, from a collapsed VDDP, is the hard one.
+*
 * SLEEP leaves its source twu before the read edge's source plus tskew,
 * since the CLK pin's buffer drives the whole clock load and lags the SLEEP
 * pin's.  tskew keeps t_WU at the pins (t_wu_ns) at or below 8 ns.
@@ -21,7 +26,7 @@
 .param tedge  = 50p
 .param twu    = 8n
 .param tskew  = 0.2n
-.param tsleep = 1u
+.param tsleep = 3u
 .param t0     = 1n
 
 * edges 1 and 3 of the first clock, SLEEP's rise, second read edge
@@ -85,9 +90,9 @@ VWD0   s_wd0   0 0
 * ============================================================================
 * Run
 * ============================================================================
-* The step is left to the truncation error, up to 1 ns, so that the sleep
+* The step is left to the truncation error, up to 5 ns, so that the sleep
 * costs few points.  Clock and pin edges are breakpoints of their sources.
-.tran 10p {ter+tper} 0 1n
+.tran 10p {ter+tper} 0 5n
 
 * pins, wordlines at their drivers, VDDP
 .save v(clk) v(re) v(we) v(sleep) v(ready) v(xdut.lclk) v(xdut.vddp)

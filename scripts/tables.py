@@ -150,23 +150,28 @@ def fo4_deck(corner, models, stdcell):
         "",
     ]
 
-    # two shapers, device under test, four loads, sixteen second loads
-    # Each shaper drives four inputs, so the device sees the edge of an FO4
-    # chain rather than the source's.
+    # two shapers, device under test, four loads, each input net with four
+    # Every inverter on a shaped or measured net drives four inputs of its
+    # own: an unloaded side load switches early and adds Miller charge that
+    # a chain of FO4 stages does not have.
     saves = []
     for cell, _, _, _ in FO4_CELLS:
         tag = cell
+
+        def loaded(name, net):
+            out = [f"x{tag}_{name} {name}_{tag} {net} vdd 0 {cell}"]
+            out += [f"x{tag}_{name}{j} {name}{j}_{tag} {name}_{tag} vdd 0 {cell}" for j in range(4)]
+            return out
+
         lines.append(f"x{tag}_shape1 s_{tag} in vdd 0 {cell}")
         lines.append(f"x{tag}_shape2 a_{tag} s_{tag} vdd 0 {cell}")
         for k in range(3):
-            lines.append(f"x{tag}_first{k} first{k}_{tag} s_{tag} vdd 0 {cell}")
+            lines += loaded(f"first{k}", f"s_{tag}")
         lines.append(f"x{tag}_dut y_{tag} a_{tag} vdd 0 {cell}")
         for k in range(3):
-            lines.append(f"x{tag}_side{k} side{k}_{tag} a_{tag} vdd 0 {cell}")
+            lines += loaded(f"side{k}", f"a_{tag}")
         for k in range(4):
-            lines.append(f"x{tag}_load{k} load{k}_{tag} y_{tag} vdd 0 {cell}")
-            for j in range(4):
-                lines.append(f"x{tag}_far{k}{j} far{k}{j}_{tag} load{k}_{tag} vdd 0 {cell}")
+            lines += loaded(f"load{k}", f"y_{tag}")
         lines.append("")
         saves += [f"v(a_{tag})", f"v(y_{tag})"]
 
