@@ -25,9 +25,9 @@ import numpy as np
 RISE_TOLERANCE_V = 1e-3
 
 PAIRS = (
-    # figure               QB against Q   Q against QB
-    ("hold_snm_awake_mv",  "v(xa.qb)",    "v(xb.q)"),
-    ("hold_snm_asleep_mv", "v(xc.qb)",    "v(xd.q)"),
+    # figure               QB against Q       Q against QB
+    ("hold_snm_awake_mv",  "qb_of_q_awake",   "q_of_qb_awake"),
+    ("hold_snm_asleep_mv", "qb_of_q_asleep",  "q_of_qb_asleep"),
 )
 
 

@@ -23,7 +23,7 @@ def ideal(trip, gain=1000.0):
 
 
 def write_butterfly(path, curves, header=None):
-    names = header or ["v(xa.qb)", "v(xb.q)", "v(xc.qb)", "v(xd.q)"]
+    names = header or ["qb_of_q_awake", "q_of_qb_awake", "qb_of_q_asleep", "q_of_qb_asleep"]
     lines = ["v-sweep " + " ".join(names)]
     for index, level in enumerate(SWEEP):
         lines.append(f"{level:.6e} " + " ".join(f"{curve[index]:.6e}" for curve in curves))
@@ -115,5 +115,5 @@ def test_garbled_file_fails():
 
 
 def test_missing_column_fails(tmp_path):
-    path = write_butterfly(tmp_path / "b.txt", [ideal(0.6)] * 3, ["v(xa.qb)", "v(xb.q)", "v(xc.qb)"])
+    path = write_butterfly(tmp_path / "b.txt", [ideal(0.6)] * 3, ["qb_of_q_awake", "q_of_qb_awake", "qb_of_q_asleep"])
     assert snm.main(["--data", path]) == 2
