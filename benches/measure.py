@@ -246,14 +246,13 @@ def rd_hold_fails(waves, records, reads, vdd, period):
     The bench must end with such an edge inside the run.
     """
     level = vdd / 2
-    known = [read for read in reads if read["word"] is not None]
     checked = 0
     fails = 0
     for record in records:
         if record["re"] or record["we"]:
             continue
-        before = [read for read in known if read["edge"] < record["edge"]]
-        if not before:
+        before = [read for read in reads if read["edge"] < record["edge"]]
+        if not before or before[-1]["word"] is None:
             continue
         sample = record["edge"] + period - 0.05 * period
         if sample > waves.time[-1]:
