@@ -32,10 +32,12 @@ BENCHES = ("farrow", "pattern", "wake", "power", "retention")
 def cell_node(row, column, side):
     """Storage node of one cell in the macro bench (side q or qb).
 
-    The only place that names a cell's internal node: an extracted core may
-    name it differently.
+    The benches simulate the extracted core, whose netlist is flat: the
+    cell's node q is the core's net xcell_rR_cC_q.  signoff maps a
+    schematic path only for a cell at the deck's top level, and the core
+    sits inside the macro, so the flat name is written here.
     """
-    return f"xdut.xcore.xcell_r{row}_c{column}.{side}"
+    return f"xdut.xcore.xcell_r{row}_c{column}_{side}"
 
 
 def ic_lines(contents, card=".ic"):

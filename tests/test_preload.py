@@ -16,8 +16,8 @@ def parse_ic(lines):
     """{(row, column): (q, qb)} from .ic lines."""
     found = {}
     for line in lines:
-        match = re.match(r"\.ic v\(xdut\.xcore\.xcell_r(\d+)_c(\d+)\.q\)=(\S+) "
-                         r"v\(xdut\.xcore\.xcell_r\1_c\2\.qb\)=(\S+)$", line)
+        match = re.match(r"\.ic v\(xdut\.xcore\.xcell_r(\d+)_c(\d+)_q\)=(\S+) "
+                         r"v\(xdut\.xcore\.xcell_r\1_c\2_qb\)=(\S+)$", line)
         assert match, line
         found[(int(match.group(1)), int(match.group(2)))] = (float(match.group(3)), float(match.group(4)))
     return found
