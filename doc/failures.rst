@@ -103,3 +103,65 @@ calls ``run``, ngspice in batch mode runs the transient again after the
 control section.  The charge is now measured by ``meas`` in a second control
 section, with its limits passed by ``.csparam``, and the deck runs once.
 The first of the two runs had printed 0.247 mW.
+
+9. Core layout: first DRC runs
+------------------------------
+
+The first DRC runs of the drawn core (``signoff run signoff/core.toml
+--only drc``) found five kinds of fault, each mended in
+``layout/draw_core.py``.  The precharge row was drawn below zero and placed
+below zero again, so its contacts lay outside their diffusion; it is now
+placed at the origin of its own cell.  452 line ends on contacts broke
+M1.c1, V1.c1 and M2.c1, because the kit allows at most two opposite sides of
+a cut to be enclosed by less than 0.05 um; every line end now carries a
+0.05 um end cap or a taller bar.  The QB gate ended 0.16 um past its
+diffusion on the pull-up side (Gat.c) and now ends 0.18 um past it.  Via
+landing pads of 0.061 um² broke M1.d and are now 0.21 by 0.44 um.  The
+first-gate contact of each replica group stood 0.095 um from the second gate
+(Gat.b) and was moved 0.78 um out.
+
+10. Core layout: a short that only the extractor saw
+----------------------------------------------------
+
+The first LVS run of the DRC-clean core reported VSS and RRBL shorted.  Two
+Via1 cuts on those nets stood 0.22 um apart, which V1.b allows, but the
+kit's Magic input rules grow and shrink Via1 by 0.105 um and merge such
+a pair.  KLayout's connectivity of the same GDS kept the nets apart, and
+moving one cut by 30 nm removed the short.  The replica column's WBL is now
+tied to ground by a Metal2 jumper, and the layout has no such pair on
+different nets.  The same recipe applies to Via2.
+
+11. Preloads lost on the extracted core
+---------------------------------------
+
+The first runs of the core bench on the extracted core stopped with ".ic
+syntax error".  An extracted netlist is flat, so a cell's node q is the net
+``xcell_r15_c15_q`` and the replica column's inner nets have no names at
+all.  signoff maps a schematic path such as ``xcore.xcell_r15_c15.q`` only
+where the core sits at the deck's top level; inside the macro
+(``xdut.xcore``) it passes the path on unchanged.  The core bench preloads
+only named cells (the replica column writes itself), and ``benches/preload.py``
+writes the flat names for the macro benches.
+
+12. Fan-out-of-four slowed by unloaded side inverters
+-----------------------------------------------------
+
+With two shaping stages whose side inverters drove nothing, ``make tables``
+gave 78.4 ps for the FO4 of sg13g2_inv_1 at tt.  An unloaded inverter
+switches early and adds Miller charge, so the device's input edge was 84 and
+71 ps (20 to 80 %) against 65 and 57 ps at its output.  Each side load now
+drives four inputs of its own, the edges settle at 65 and 56 ps and FO4 is
+69.9 ps, beside 61.4 ps from the kit's typical Liberty.  The remaining gap
+is in the load: a single inverter into a lumped 11.47 fF (four Liberty pin
+capacitances) gave 55.0 ps in ngspice against 56.0 ps from the Liberty, in
+a side deck that is not kept.
+
+13. Wake released more than t_WU before the read edge
+-----------------------------------------------------
+
+The first wake deck released SLEEP exactly 8.0 ns before the read edge at
+the sources.  At the pins that was 8.008 ns at tt (``signoff sim`` of wake,
+schematic), because the CLK buffer drives the whole clock load and lags the
+SLEEP buffer by 0.08 to 0.15 ns.  SLEEP now leaves its source 0.2 ns later,
+t_WU at the pins is 7.88 to 7.95 ns, and the project row
+``wake_release_lead`` holds the bench to at most 8 ns.

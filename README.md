@@ -49,23 +49,30 @@ The macro has the following pins.
 | RE, RA[3:0] | in | VDDP | read enable and row |
 | WE, WA[3:0], WD[15:0] | in | VDDP | write enable, row and data |
 | SPEED | in | VDDP | 1 short tap, 0 long tap, changed only in an idle cycle |
-| SLEEP | in | VDD | 1 gates the periphery, synchronous |
+| SLEEP | in | VDD | 1 gates the periphery; rises just after an idle edge, falls at least t_WU before the first access |
 | RD[15:0] | out | VDD | read data, held until the next read, 0 while isolated |
 | READY | out | VDD | 1 once the periphery is powered and reset |
 
 The sequencer must keep to these rules:
 
-- SLEEP changes only within 1 ns after a rising CLK edge, and rises only after
-  an edge at which RE and WE were low.
+- SLEEP rises only within 1 ns after a rising CLK edge at which RE and WE
+  were low, so the last access has closed its write window and its RD is
+  valid.
+- SLEEP may fall at any time, at least t_WU = 8 ns before the rising CLK
+  edge that registers the first access.  RE and WE may rise together with
+  SLEEP's fall, without sampling READY, and READY is then high at least
+  0.5 ns before that edge at every corner (row `ready_before_read`).  Wake
+  is therefore t_WU plus the access time at either clock.  At 50 MHz and
+  SPEED=0 the sequencer releases SLEEP after the falling edge before the
+  first access, because a release one whole period earlier makes wake
+  20 ns plus the access time.
 - SLEEP is high while VDD ramps up at power-on, and falls only once VDD is
-  within its range. Only SLEEP clears the PWROK latch, so this is what resets
+  within its range.  Only SLEEP clears the PWROK latch, so this is what resets
   the periphery at first power-up.
-- RE and WE are low at every rising CLK edge while READY is low.
-- RE may rise together with SLEEP's fall, without sampling READY, for a read at
-  the next edge. READY is then high at least 0.5 ns before that edge at every
-  corner (row `ready_before_read`). A sequencer that waits for READY before
-  raising RE gets its first data one cycle later.
+- RE and WE are low at every rising CLK edge while READY is low, other than
+  the edge that the release rule above allows.
 - A read and a write in the same cycle target different rows.
+- SPEED changes only in an idle cycle.
 - Inputs change after the rising CLK edge, as from registers on the same
   clock. The benches change every input 0.3 ns or more after the CLK source
   edge, which is about 0.2 ns after CLK at the macro's pins at ss_cold. The
