@@ -35,7 +35,7 @@ install:
 # Generated netlists and stimulus
 # ============================================================================
 netlist:
-	$(PYTHON) scripts/gen_core.py --rows $(ROWS) --seg $(SEG) -o spice/lvr_core.spice
+	$(PYTHON) scripts/gen_core.py --rows $(ROWS) --seg $(SEG) -o spice/lvr_core.spice --slice benches/readpath_slice.inc
 
 stimulus:
 	$(PYTHON) benches/preload.py

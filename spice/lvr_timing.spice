@@ -18,19 +18,23 @@ XPLS   PULSE  CLKDB   CLKDD VDDP VSS sg13g2_nor2_1
 XSET   SETB   PULSE   re_q  VDDP VSS sg13g2_nand2_1
 
 * read window latch, reset by the tap
-XTB    TAPB   TAP     VDDP VSS sg13g2_inv_1
+XTBP   TAPB   TAP     VDDP VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 $ light, so TAP carries about the load of SO
+XTBN   TAPB   TAP     VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
 XRWQ   RWIN   SETB    RWINB VDDP VSS sg13g2_nand2_1
 XRWQB  RWINB  RWIN    TAPB  PWROK VDDP VSS sg13g2_nand3_1
 XRDEN  RDEN   RWIN    VDDP VSS sg13g2_buf_2
 
-* latch clock pulse
-* LCLK is the tap edge cut to one gate delay.  Precharge is released from a
-* later copy of the tap, so no latch is transparent while a bitline is restored.
-XTD1   TAPD1  TAP     VDDP VSS sg13g2_dlygate4sd3_1
-XLCK   LCLKI  TAPB    TAPD1 VDDP VSS sg13g2_nor2_1
-XLCKB  LCLK   LCLKI   VDDP VSS sg13g2_buf_4
-XTD2   TAPD2  TAPD1   VDDP VSS sg13g2_dlygate4sd1_1
-XTD2B  TAPD2B TAPD2   VDDP VSS sg13g2_inv_1
+* latch clock
+* LCLK rises two gates after the detector trips, and its rising edge is the
+* sampling edge of the output registers.  ARM ends the pulse one delay later.
+XLNA   LCLKI  TAP     LN1  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 $ TAP nearest the output
+XLNB   LN1    ARM     VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1
+XLPA   LCLKI  TAP     VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+XLPB   LCLKI  ARM     VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+XLDP   LCLK   LCLKI   VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=4 $ 16 registers, about 30 fF
+XLDN   LCLK   LCLKI   VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=2
+XTD1   ARM    TAPB    VDDP VSS sg13g2_dlygate4sd3_1
+XTD2   TAPD2B ARM     VDDP VSS sg13g2_dlygate4sd1_1
 
 * precharge-off latch, reset after LCLK has fallen
 XPRQ   PREOFF  SETB    PREOFFB VDDP VSS sg13g2_nand2_1

@@ -145,12 +145,115 @@ def test_replica_groups():
     groups = instances(gen_core.generate(16, 8), "xgroup_")
     short = [fields for fields in groups if fields[0].startswith("xgroup_short")]
     long = [fields for fields in groups if fields[0].startswith("xgroup_long")]
-    assert len(short) == 14
-    assert len(long) == 20
+    assert len(short) == 3 * 8
+    assert len(long) == 3 * 14
     for fields in short + long:
         assert fields[5] == "sg13_lv_nmos"
         assert "w=0.50u" in fields and "l=0.13u" in fields
         assert fields[2] in ("VDDP", "RRWL_SHORT_8", "RRWL_LONG_8")
+
+
+def test_groups_hang_from_one_bitline_per_stack():
+    groups = instances(gen_core.generate(16, 8), "xgroup_")
+    for name, _, stacks, series in gen_core.GROUPS:
+        tops = [fields for fields in groups if re.fullmatch(rf"xgroup_{name.lower()}_s\d+_d0", fields[0])]
+        bottoms = [fields for fields in groups if fields[0].endswith(f"_d{series - 1}")
+                   and fields[0].startswith(f"xgroup_{name.lower()}_")]
+        assert len(tops) == stacks
+        assert len(bottoms) == stacks
+        assert {fields[3] for fields in bottoms} == {"VSS"}
+
+
+# ----------------------------------------------------------------------------
+# readpath slice
+# ----------------------------------------------------------------------------
+
+BITCELL = (ROOT / "spice" / "lvr_bitcell.spice").read_text()
+
+
+def slice_text():
+    return gen_core.generate_slice(16, 8, BITCELL)
+
+
+def subckt(text, name):
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(f".subckt {name} "))
+    end = next(index for index, line in enumerate(lines) if line.startswith(f".ends {name}"))
+    return "\n".join(lines[start:end + 1])
+
+
+def test_slice_ports():
+    heads = [fields for fields in statements(slice_text()) if fields[0] == ".subckt"]
+    assert [fields[1] for fields in heads] == ["readpath_cell", "readpath_stack", "readpath_groups",
+                                                "readpath_slice"]
+    assert heads[-1][2:] == gen_core.SLICE_PORTS
+
+
+def test_slice_columns():
+    body = subckt(slice_text(), "readpath_slice")
+    read = {fields[0]: fields for fields in instances(body, "xread_")}
+    held = {fields[0]: fields for fields in instances(body, "xheld_")}
+    assert len(read) == len(held) == 16
+
+    # the far row is selected, at the far ends of its bitline and wordline
+    assert read["xread_r15"][-2:] == ["readpath_cell", "read_offset={read_offset}"]
+    assert read["xread_r15"][4:6] == ["RBL_READ_8", "RWL_8"]
+    assert held["xheld_r15"][-1] == "lvr_bitcell"
+    assert held["xheld_r15"][4:6] == ["RBL_HELD_8", "RWL_8"]
+
+    # the other rows: off, Q = 0 under the read cell and Q = 1 under the held one
+    for row in range(15):
+        assert read[f"xread_r{row}"][2:] == ["VSS", "VSS", "VSS", "readpath_stack"]
+        assert held[f"xheld_r{row}"][2:] == ["VSS", "VDD", "VSS", "readpath_stack"]
+    assert read["xread_r0"][1] == "RBL_READ_1"
+
+
+def test_slice_wordline_carries_the_other_columns():
+    body = subckt(slice_text(), "readpath_slice")
+    gates = instances(body, "xrwl_gate_")
+    assert len(gates) == 15
+    assert {fields[2] for fields in gates} <= {f"RWL_{index}" for index in range(1, 9)}
+    resistance, capacitance = wire_totals(body)
+    assert resistance["RWL"] == pytest.approx(16 * 3.60 * 0.44, rel=1e-3)
+    assert capacitance["RBL_READ"] == pytest.approx(16 * 2.60 * 0.20e-15, rel=1e-3)
+
+
+def test_slice_replica_matches_the_core():
+    core = gen_core.generate(16, 8)
+    body = subckt(slice_text(), "readpath_slice")
+    for prefix in ("xgroup_", "xdummy_", "xres_RRBL", "xcap_RRBL", "xres_RRWL", "xcap_RRWL"):
+        assert instances(body, prefix) == instances(core, prefix)
+    replica = instances(body, "xreplica_")
+    assert len(replica) == 16
+    assert {tuple(fields[2:]) for fields in replica} == {("VSS", "VSS", "VSS", "readpath_stack")}
+
+
+def test_weakened_cell_offsets_both_read_gates():
+    cell = statements(subckt(slice_text(), "readpath_cell"))
+    sources = {fields[0]: fields for fields in cell if fields[0].startswith("V")}
+    devices = {fields[0]: fields for fields in cell if fields[0].startswith("X")}
+    assert sources["VRD_G"][1:] == ["Q", "Q_WEAK", "{read_offset}"]
+    assert sources["VRD_A"][1:] == ["RWL", "RWL_WEAK", "{read_offset}"]
+    assert devices["XRD_G"][2] == "Q_WEAK"
+    assert devices["XRD_A"][2] == "RWL_WEAK"
+    assert devices["XPU_Q"][1:5] == ["Q", "QB", "VDD", "VDD"]
+    assert len(devices) == 8
+
+
+def test_read_stack_copies_the_bitcell():
+    stack = statements(subckt(slice_text(), "readpath_stack"))
+    original = [fields for fields in statements(BITCELL) if fields[0].startswith("XRD_")]
+    assert stack[1:-1] == original
+
+
+def test_bitcell_without_read_stack_fails():
+    broken = "\n".join(line for line in BITCELL.splitlines() if not line.startswith("XRD_A"))
+    with pytest.raises(ValueError):
+        gen_core.generate_slice(16, 8, broken)
+
+
+def test_committed_slice_is_current():
+    assert (ROOT / "benches" / "readpath_slice.inc").read_text() == slice_text()
 
 
 # ----------------------------------------------------------------------------
@@ -170,6 +273,16 @@ def test_bad_arguments_fail(arguments, tmp_path):
 def test_bad_values_raise(rows, segments):
     with pytest.raises(ValueError):
         gen_core.generate(rows, segments)
+    with pytest.raises(ValueError):
+        gen_core.generate_slice(rows, segments, BITCELL)
+
+
+def test_missing_bitcell_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "gen_core.py"), "-o", str(tmp_path / "core.spice"),
+                             "--slice", str(tmp_path / "slice.inc"), "--bitcell", str(tmp_path / "none.spice")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "slice.inc").exists()
 
 
 def test_committed_netlist_is_current():

@@ -1,0 +1,223 @@
+readpath: far-column read and held margins at the output register's sampling edge
+* ----------------------------------------------------------------------------
+* readpath.sp    Far column, replica and timing, read margins
+* ----------------------------------------------------------------------------
+
+.param speed      = 1
+.param search     = 0
+.param read_offset = 0
+.param tedge      = 50p
+.param t0         = 0.5n
+.param tstop      = {t0 + 4n}
+
+.include spice/lvr_bitcell.spice
+.include spice/lvr_precharge.spice
+.include spice/lvr_decoder.spice
+.include spice/lvr_replica.spice
+.include spice/lvr_timing.spice
+.include spice/lvr_readout.spice
+.include benches/readpath_slice.inc
+
+* ============================================================================
+* Supplies and stimulus
+* ============================================================================
+* VDDP comes straight from the bench, without the header.
+VDD     vdd      0 {vdd}
+VDDP    vddp     0 {vdd}
+VDRV    vdrv     0 {vdd}
+
+VCLK    s_clk    0 pwl(0 0 {t0} 0 {t0+tedge} {vdd})
+VRE     s_re     0 {vdd}
+VWE     s_we     0 0
+VPWROK  s_pwrok  0 {vdd}
+VSPEED  s_speed  0 {speed*vdd}
+VADDR   s_addr   0 {vdd}
+VCLAMP  s_clamp  0 0
+VISO    s_iso    0 0
+VSEARCH search_flag 0 {search}
+
+* registered inputs and predecoded address of row 15, as the macro has them
+XBCLK   clk      s_clk    vdrv 0 sg13g2_buf_2
+XBRE    re_q     s_re     vdrv 0 sg13g2_buf_2
+XBWE    we_q     s_we     vdrv 0 sg13g2_buf_2
+XBPWROK pwrok    s_pwrok  vdrv 0 sg13g2_buf_2
+XBSPEED speed_q  s_speed  vdrv 0 sg13g2_buf_2
+XBPL    pl       s_addr   vdrv 0 sg13g2_buf_2
+XBPH    ph       s_addr   vdrv 0 sg13g2_buf_2
+XBCLAMP clamp    s_clamp  vdrv 0 sg13g2_buf_2
+XBISO   iso      s_iso    vdrv 0 sg13g2_buf_2
+
+* ============================================================================
+* Timing, replica and far-row decoder
+* ============================================================================
+XTIMING clk re_q we_q tap pwrok rden wren pre_n lclk vddp 0 lvr_timing
+XREPLICA rden speed_q rrbl rrwl_short rrwl_long tap vddp 0 lvr_replica
+
+* enable path of the read decoder, with the enable inputs of the other 15 rows
+XEN     enb      rden     vddp 0 sg13g2_inv_2
+XENB    enx      enb      vddp 0 sg13g2_inv_4
+XENLN   0        enx      0    0    sg13_lv_nmos w=9.00u l=0.13u ng=15
+XENLP   vddp     enx      vddp vddp sg13_lv_pmos w=6.00u l=0.13u ng=15
+XROW    pl ph enx clamp rwl vddp 0 lvr_decoder_row
+
+* the header's input on the replica bitline
+XRRBLN  0        rrbl     0    0    sg13_lv_nmos w=0.30u l=0.13u ng=1
+XRRBLP  vddp     rrbl     vddp vddp sg13_lv_pmos w=0.60u l=0.13u ng=1
+
+* ============================================================================
+* Slice of the core
+* ============================================================================
+XSLICE vdd vddp 0 rwl rrwl_short rrwl_long rrbl pre_n rbl_read rbl_held so_read so_held readpath_slice
+
+* ============================================================================
+* Output registers
+* ============================================================================
+XRDREAD so_read lclk iso rd_read vddp vdd 0 lvr_readout
+XRDHELD so_held lclk iso rd_held vddp vdd 0 lvr_readout
+* LCLK gates of the other 14 registers
+XLCLKN  0    lclk 0    0    sg13_lv_nmos w=10.50u l=0.13u ng=14
+XLCLKP  vddp lclk vddp vddp sg13_lv_pmos w=11.90u l=0.13u ng=14
+
+XLREAD  ld_read  rd_read  vdd  0 sg13g2_buf_2
+XLHELD  ld_held  rd_held  vdd  0 sg13g2_buf_2
+CLREAD  rd_read  0 10f
+CLHELD  rd_held  0 10f
+
+* ============================================================================
+* Sense trip and read current
+* ============================================================================
+* A copy of the precharge cell with its input tied to its output settles at
+* the sense inverter's switching point.  Its half keeper then adds a little
+* pull-up, which the trip_keeper figure of the first cut measured.
+XTRIP   trip    vddp trip vddp 0 lvr_precharge
+
+* read current of the selected cell's stack, and of a nominal one
+VIWEAK  i_weak   vddp 0
+VINOM   i_nom    vddp 0
+XIWEAK  0 vddp 0 i_weak vddp vdd 0 readpath_cell read_offset={read_offset}
+XINOM   0 vddp 0 i_nom  vddp vdd 0 readpath_cell read_offset=0
+
+* ============================================================================
+* Initial state
+* ============================================================================
+* Awake and precharged, with no window open.  The read column holds 1 in its
+* selected row and 0 elsewhere, the held column the opposite (the slice
+* wires the unselected rows), so 15 read stacks leak onto the held bitline.
+* Each register holds the opposite of what it is about to read.
+.ic v(xtiming.rwin)=0 v(xtiming.preoff)=0
+.ic v(xslice.xread_r15.q)={vdd} v(xslice.xread_r15.qb)=0
+.ic v(xslice.xheld_r15.q)=0     v(xslice.xheld_r15.qb)={vdd}
+.ic v(xiweak.q)={vdd} v(xiweak.qb)=0 v(xinom.q)={vdd} v(xinom.qb)=0
+.ic v(xrdread.s)={vdd} v(xrdread.sb)=0 v(xrdheld.s)=0 v(xrdheld.sb)={vdd}
+
+* ============================================================================
+* Run and figures
+* ============================================================================
+.tran 5p {tstop} 0 20p
+.save v(clk) v(lclk) v(tap) v(pre_n) v(rbl_read) v(rbl_held) v(rrbl) v(rwl) v(rrwl_short) v(rrwl_long)
++ v(so_read) v(so_held) v(rd_read) v(rd_held) v(trip) v(vddp) v(search_flag) i(viweak) i(vinom)
+
+.control
+run
+let half = v(vddp)[0]/2
+meas tran t_close when v(lclk)=$&half rise=1
+meas tran t_tap   when v(tap)=$&half rise=1
+meas tran t_lclk_fall when v(lclk)=$&half fall=1
+meas tran t_pre   when v(pre_n)=$&half fall=1
+meas tran v_read  find v(rbl_read) at=$&t_close
+meas tran v_held  find v(rbl_held) at=$&t_close
+let trip = v(trip)[0]
+let read_margin_mv    = (trip - v_read)*1000
+let held_margin_mv    = (v_held - trip)*1000
+let swing_mv          = (v(vddp)[0] - v_read)*1000
+let trip_mv           = trip*1000
+let close_ns          = (t_close - 0.5e-9)*1e9
+let trip_to_close_ps  = (t_close - t_tap)*1e12
+let pre_after_lclk_ps = (t_pre - t_lclk_fall)*1e12
+let last = length(time) - 1
+let reads_ok = (v(rd_read)[last] gt half) + (v(rd_held)[last] lt half)
+echo "read_margin_mv = $&read_margin_mv"
+echo "held_margin_mv = $&held_margin_mv"
+echo "trip_mv = $&trip_mv"
+echo "swing_mv = $&swing_mv"
+echo "close_ns = $&close_ns"
+echo "trip_to_close_ps = $&trip_to_close_ps"
+echo "pre_after_lclk_ps = $&pre_after_lclk_ps"
+echo "reads_ok = $&reads_ok"
+
+* weakest read stack that still reads
+* The selected cell's read gates are lowered by a bisected offset, and the
+* read is judged by the register output at the end of each run.  Both ends
+* of the bracket are run first, so a bracket that does not hold the
+* boundary prints no figure and the row fails.  State is kept in shell
+* variables, since each run starts a new plot.
+let nominal_amps = -i(vinom)[0]
+set nominal = "$&nominal_amps"
+set half_volts = "$&half"
+let searching = v(search_flag)[0]
+if searching gt 0.5
+  foreach setting 1 0
+    alterparam speed = $setting
+    set reading = 0
+    set failing = 0.5
+    set good = 1
+    set weakest = 0
+    set trial = 0
+    repeat 9
+      if $trial eq 0
+        set offset = $reading
+      else
+        if $trial eq 1
+          set offset = $failing
+        else
+          let middle = ($reading + $failing)/2
+          set offset = "$&middle"
+        end
+      end
+      alterparam read_offset = $offset
+      reset
+      run
+      let final = length(time) - 1
+      let reads = v(rd_read)[final] gt $half_volts
+      let weak_amps = -i(viweak)[0]
+      echo "readpath search: SPEED=$setting offset $offset V reads $&reads"
+      if $trial eq 0
+        if reads eq 0
+          set good = 0
+        end
+        set weakest = "$&weak_amps"
+      else
+        if $trial eq 1
+          if reads eq 1
+            set good = 0
+          end
+        else
+          if reads eq 1
+            set reading = $offset
+            set weakest = "$&weak_amps"
+          else
+            set failing = $offset
+          end
+        end
+      end
+      let next = $trial + 1
+      set trial = "$&next"
+      destroy all
+    end
+    if $good eq 1
+      let fraction = $weakest/$nominal
+      echo "weakest_speed$setting = $&fraction"
+      if $setting eq 1
+        set weakest_speed1 = "$&fraction"
+      else
+        let ratio = fraction/$weakest_speed1
+        echo "weakest_ratio = $&ratio"
+      end
+    else
+      echo "readpath: read gate offsets 0 to 0.5 V do not bracket the read boundary at SPEED=$setting"
+    end
+  end
+end
+.endc
+
+.end
