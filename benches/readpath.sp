@@ -114,7 +114,8 @@ XINOM   0 vddp 0 i_nom  vddp vdd 0 readpath_cell read_offset=0
 * Run and figures
 * ============================================================================
 .tran 5p {tstop} 0 20p
-.save v(clk) v(lclk) v(tap) v(pre_n) v(rbl_read) v(rbl_held) v(rrbl) v(rwl) v(rrwl_short) v(rrwl_long)
+.save v(clk) v(lclk) v(tap) v(pre_n) v(rbl_read) v(rbl_held) v(rrbl) v(speed_q)
++ v(xslice.rwl_8) v(xslice.rrwl_short_8) v(xslice.rrwl_long_8)
 + v(so_read) v(so_held) v(rd_read) v(rd_held) v(trip) v(vddp) v(search_flag) i(viweak) i(vinom)
 
 .control
@@ -125,6 +126,13 @@ meas tran t_tap   when v(tap)=$&half rise=1
 meas tran t_lclk_fall when v(lclk)=$&half fall=1
 meas tran t_pre   when v(pre_n)=$&half fall=1
 meas tran v_read  find v(rbl_read) at=$&t_close
+meas tran t_row   when v(xslice.rwl_8)=$&half rise=1
+let short_tap = v(speed_q)[0] gt half
+if short_tap eq 1
+  meas tran t_replica when v(xslice.rrwl_short_8)=$&half rise=1
+else
+  meas tran t_replica when v(xslice.rrwl_long_8)=$&half rise=1
+end
 meas tran v_held  find v(rbl_held) at=$&t_close
 let trip = v(trip)[0]
 let read_margin_mv    = (trip - v_read)*1000
@@ -134,6 +142,7 @@ let trip_mv           = trip*1000
 let close_ns          = (t_close - 0.5e-9)*1e9
 let trip_to_close_ps  = (t_close - t_tap)*1e12
 let pre_after_lclk_ps = (t_pre - t_lclk_fall)*1e12
+let wordline_skew_ps  = (t_replica - t_row)*1e12
 let last = length(time) - 1
 let reads_ok = (v(rd_read)[last] gt half) + (v(rd_held)[last] lt half)
 echo "read_margin_mv = $&read_margin_mv"
@@ -143,6 +152,7 @@ echo "swing_mv = $&swing_mv"
 echo "close_ns = $&close_ns"
 echo "trip_to_close_ps = $&trip_to_close_ps"
 echo "pre_after_lclk_ps = $&pre_after_lclk_ps"
+echo "wordline_skew_ps = $&wordline_skew_ps"
 echo "reads_ok = $&reads_ok"
 
 * weakest read stack that still reads
@@ -154,6 +164,8 @@ echo "reads_ok = $&reads_ok"
 let nominal_amps = -i(vinom)[0]
 set nominal = "$&nominal_amps"
 set half_volts = "$&half"
+set trip_volts = "$&trip"
+set millivolts = "_mv"
 let searching = v(search_flag)[0]
 if searching gt 0.5
   foreach setting 1 0
@@ -180,12 +192,16 @@ if searching gt 0.5
       let final = length(time) - 1
       let reads = v(rd_read)[final] gt $half_volts
       let weak_amps = -i(viweak)[0]
+      meas tran t_sample when v(lclk)=$half_volts rise=1
+      meas tran v_sample find v(rbl_read) at=$&t_sample
+      let sample_margin = ($trip_volts - v_sample)*1000
       echo "readpath search: SPEED=$setting offset $offset V reads $&reads"
       if $trial eq 0
         if reads eq 0
           set good = 0
         end
         set weakest = "$&weak_amps"
+        set weakest_margin = "$&sample_margin"
       else
         if $trial eq 1
           if reads eq 1
@@ -195,6 +211,7 @@ if searching gt 0.5
           if reads eq 1
             set reading = $offset
             set weakest = "$&weak_amps"
+            set weakest_margin = "$&sample_margin"
           else
             set failing = $offset
           end
@@ -207,6 +224,7 @@ if searching gt 0.5
     if $good eq 1
       let fraction = $weakest/$nominal
       echo "weakest_speed$setting = $&fraction"
+      echo "weakest_margin_speed$setting$millivolts = $weakest_margin"
       if $setting eq 1
         set weakest_speed1 = "$&fraction"
       else

@@ -8,9 +8,8 @@ XCKP   LCLKB LCLK  VDDP VDDP sg13_lv_pmos w=0.40u l=0.13u ng=1
 XCKN   LCLKB LCLK  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 
 * master, open while LCLK is low
-* SO only rises during a read, and the NMOS half cannot pass a rising SO
-* above the forward inverter's trip, so the PMOS half sets the sampling edge
-* and that edge is LCLK itself, with no local inversion.
+* LCLK's rising edge samples SO.  It turns the PMOS half off directly, and
+* the NMOS half one local inversion later, so RD changes once, at that edge.
 XMTP   SO    LCLK  M    VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1
 XMTN   SO    LCLKB M    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMFP   MB    M     VDDP VDDP sg13_lv_pmos w=0.40u l=0.13u ng=1
