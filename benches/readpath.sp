@@ -87,8 +87,9 @@ CLHELD  rd_held  0 10f
 * Sense trip and read current
 * ============================================================================
 * A copy of the precharge cell with its input tied to its output settles at
-* the sense inverter's switching point.  Its half keeper then adds a little
-* pull-up, which the trip_keeper figure of the first cut measured.
+* the sense inverter's switching point in the operating point, with a draw
+* of its own in a mismatch run.  Its half keeper, a diode here, raises that
+* point by about 2 mV against a DC sweep of the same copy at every corner.
 XTRIP   trip    vddp trip vddp 0 lvr_precharge
 
 * read current of the selected cell's stack, and of a nominal one
@@ -145,6 +146,9 @@ let pre_after_lclk_ps = (t_pre - t_lclk_fall)*1e12
 let wordline_skew_ps  = (t_replica - t_row)*1e12
 let last = length(time) - 1
 let reads_ok = (v(rd_read)[last] gt half) + (v(rd_held)[last] lt half)
+let read_high = v(rd_read) gt half
+let held_high = v(rd_held) gt half
+let rd_changes = last*(mean(abs(read_high[1,last] - read_high[0,last-1])) + mean(abs(held_high[1,last] - held_high[0,last-1])))
 echo "read_margin_mv = $&read_margin_mv"
 echo "held_margin_mv = $&held_margin_mv"
 echo "trip_mv = $&trip_mv"
@@ -154,6 +158,7 @@ echo "trip_to_close_ps = $&trip_to_close_ps"
 echo "pre_after_lclk_ps = $&pre_after_lclk_ps"
 echo "wordline_skew_ps = $&wordline_skew_ps"
 echo "reads_ok = $&reads_ok"
+echo "rd_changes = $&rd_changes"
 
 * weakest read stack that still reads
 * The selected cell's read gates are lowered by a bisected offset, and the

@@ -10,7 +10,7 @@ XCKN   LCLKB LCLK  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 * master, open while LCLK is low
 * LCLK's rising edge samples SO.  It turns the PMOS half off directly, and
 * the NMOS half one local inversion later, so RD changes once, at that edge.
-XMTP   SO    LCLK  M    VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1
+XMTP   SO    LCLK  M    VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1 $ small, so SO carries little more than before
 XMTN   SO    LCLKB M    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMFP   MB    M     VDDP VDDP sg13_lv_pmos w=0.40u l=0.13u ng=1
 XMFN   MB    M     VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
@@ -20,7 +20,7 @@ XMKN2  M     LCLK  MK2  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMKN1  MK2   MB    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * slave, open while LCLK is high
-XSTN   MB    LCLK  S    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
+XSTN   MB    LCLK  S    VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1 $ MB drives it, LCLK is long enough at every corner
 XSTP   MB    LCLKB S    VDDP sg13_lv_pmos w=0.30u l=0.13u ng=1
 XSFP   SB    S     VDDP VDDP sg13_lv_pmos w=0.40u l=0.13u ng=1
 XSFN   SB    S     VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1

@@ -27,12 +27,22 @@ XRDEN  RDEN   RWIN    VDDP VSS sg13g2_buf_2
 * latch clock
 * LCLK rises two gates after the detector trips, and its rising edge is the
 * sampling edge of the output registers.  ARM ends the pulse one delay later.
+* The model adds the delay from TAP to LCLK, both at half supply, to the
+* replica's time to its detector.  The readpath bench (schematic, nominal)
+* measures it as follows, longer at SPEED=0 for the slower replica edge.
+*
+*   corner     SPEED=1   SPEED=0
+*   tt         120 ps    134 ps
+*   ss_cold    194 ps    227 ps
+*   ff_hot      85 ps     93 ps
+*   sf_hot     156 ps    177 ps
+*   fs_hot     153 ps    171 ps
 XLNA   LCLKI  TAP     LN1  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 $ TAP nearest the output
-XLNB   LN1    ARM     VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1
-XLPA   LCLKI  TAP     VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
+XLNB   LN1    ARM     VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 $ two in series at twice the PMOS, for the falling edge
+XLPA   LCLKI  TAP     VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1 $ the rise only ends LCLK
 XLPB   LCLKI  ARM     VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
 XLDP   LCLK   LCLKI   VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=4 $ 16 registers, about 30 fF
-XLDN   LCLK   LCLKI   VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=2
+XLDN   LCLK   LCLKI   VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=2 $ the fall only ends LCLK
 XTD1   ARM    TAPB    VDDP VSS sg13g2_dlygate4sd3_1
 XTD2   TAPD2B ARM     VDDP VSS sg13g2_dlygate4sd1_1
 
