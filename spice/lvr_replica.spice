@@ -38,7 +38,7 @@ XLDN   RRWL_LONG LWLB VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1
 XLCL   RRWL_LONG VSS  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
 
 * detector: copy of the sense inverter
-* TAP is the detector output itself.  lvr_timing closes the output latches
+* TAP is the detector output itself.  lvr_timing samples the output registers
 * two gates after it, so no buffer stands between the trip and the close.
 XDETP  TAP    RRBL   VDDP VDDP sg13_lv_pmos w=1.00u l=0.13u ng=1
 XDETN  TAP    RRBL   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
