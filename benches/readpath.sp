@@ -207,6 +207,8 @@ if searching gt 0.5
         end
         set weakest = "$&weak_amps"
         set weakest_margin = "$&sample_margin"
+        let nominal_swing = v(vddp)[0] - v_sample
+        set swing$setting = "$&nominal_swing"
       else
         if $trial eq 1
           if reads eq 1
@@ -235,6 +237,8 @@ if searching gt 0.5
       else
         let ratio = fraction/$weakest_speed1
         echo "weakest_ratio = $&ratio"
+        let swing_ratio = $swing0/$swing1
+        echo "swing_ratio = $&swing_ratio"
       end
     else
       echo "readpath: read gate offsets 0 to 0.5 V do not bracket the read boundary at SPEED=$setting"
