@@ -37,10 +37,16 @@ install:
 # Generated netlists and stimulus
 # ============================================================================
 # The drawn core's schematic has no wire chains (SEG=0) and is committed.
-# With SEG above 0 the chained netlist for schematic studies goes to build/.
+# The read-path slice keeps eight-segment chains, since it is never drawn.
+# With SEG above 0 the chained core for schematic studies goes to build/.
+SLICE_SEG := 8
+
 netlist:
 	$(PYTHON) scripts/gen_core.py --rows $(ROWS) --seg 0 -o spice/lvr_core.spice
-	@if [ "$(SEG)" != 0 ]; then mkdir -p build/netlist && \
+	mkdir -p build/netlist
+	$(PYTHON) scripts/gen_core.py --rows $(ROWS) --seg $(SLICE_SEG) -o build/netlist/lvr_core_seg$(SLICE_SEG).spice \
+	  --slice benches/readpath_slice.inc
+	@if [ "$(SEG)" != 0 ] && [ "$(SEG)" != $(SLICE_SEG) ]; then \
 	  echo "$(PYTHON) scripts/gen_core.py --rows $(ROWS) --seg $(SEG) -o build/netlist/lvr_core_seg$(SEG).spice" && \
 	  $(PYTHON) scripts/gen_core.py --rows $(ROWS) --seg $(SEG) -o build/netlist/lvr_core_seg$(SEG).spice; fi
 

@@ -532,6 +532,10 @@ def draw_groups(top, replica_left, array_top):
             top.via1(x, y_top)
             top.box("m1", x - 0.08, y_bottom - 0.13, x + 0.08, array_top + Y_BAND_RAIL)
 
+    # ground rail under every strip, however many the groups have
+    top.box("m1", strips0[0] - 0.3, array_top + Y_BAND_RAIL - 0.15,
+            strips1[-1] + 0.3, array_top + Y_BAND_RAIL + 0.15)
+
     # VDDP gates, through the spine
     for index in range(1, max(series0, series1)):
         y0, y1 = gate_y(index)
