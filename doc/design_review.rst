@@ -48,25 +48,24 @@ the finding stands in ``signoff/pending``.
        set by trip points give almost no margin at ss_cold.
      - fatal
      - The detector is a copy of the sense inverter, and the taps are two
-       replica discharge groups of cell-size devices (2 stacks of 7 and of
-       10) at 0.59 and 0.41 of a cell's read current.
-     - Group ratios measured by DC runs of the groups against one read
-       stack at tt, ss_cold and ff_hot, on the schematic, while sizing
-       (figures beside the groups in ``spice/lvr_core.spice``; that deck was
-       not kept); ``farrow_corners`` at all five corners in CI.
-       The model bench that prints trips and ratios at every corner comes
-       with the model.
+       replica discharge groups of cell-size devices (3 stacks of 8 and of
+       14) at 0.75 and 0.43 of a cell's read current.
+     - Group ratios from the DC bench ``replica_ratio`` at the five
+       corners, on the schematic (figures beside the groups in
+       ``scripts/gen_core.py``); readpath prints the sense trip at every
+       corner; ``farrow_corners`` at all five corners in CI.  The model
+       bench that prints trips and ratios comes with the model.
    * - R4
      - The replica had a single read stack, a light wordline and an
        unextracted bitline, so the claimed margin was 2.7 to 3.5 sigma and
        the model would have passed the failure-probability row falsely.
      - serious
-     - Replica groups with at most half a cell's sigma (1.5 % and 1.3 %
-       against 3.4 % for a cell, 30 mismatch seeds at tt on the schematic,
-       from the same sizing runs, whose deck was not kept), a replica
-       wordline through a copy of the decoder's last stage over a dummy row
-       of 16 read-access gates, and the replica column generated with the
-       core.
+     - Replica groups with at most half a cell's sigma (1.5 % and 1.2 %
+       against 4.7 % for a cell at ss_cold, project rows
+       ``replica_spread_short`` and ``replica_spread_long``), a replica
+       wordline through a copy of the decoder's whole enable path over a
+       dummy row of 16 read-access gates, and the replica column generated,
+       drawn and extracted with the core.
      - Not built yet: the model, ``failprob`` and ``model_access`` come with
        the model step and stand in ``signoff/pending``.
    * - R5
@@ -147,3 +146,108 @@ the finding stands in ``signoff/pending``.
        sampling READY, for a read at the next edge.
      - ``wake`` raises RE with SLEEP's fall, and the project row
        ``ready_before_read`` requires READY 0.5 ns before that edge.
+
+2. Review of the first cut
+--------------------------
+
+The landed first cut was read again, with its netlists, benches and farrow
+waveforms at the five locked corners, and with short runs of its own.  The
+findings below were fixed in this step, and no requirement was eased.
+Figures are from ``signoff sim`` runs of the named bench on the schematic
+blocks, with the core extracted where the bench is a macro bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At SPEED=0 and 50 MHz, a release within 1 ns after an edge makes
+       wake 20 ns less the release delay plus the access time, over 20 ns
+       at every corner.
+     - serious
+     - SLEEP may fall at any time, at least t_WU = 8 ns before the edge
+       that registers the first access (README, use contract).  The wake
+       bench releases SLEEP t_WU before the read edge at both settings,
+       each at its own clock (10 ns and 20 ns).
+     - Locked row ``wake`` and project rows ``ready_before_read`` and
+       ``wake_release_lead`` (t_WU at the pins at most 8 ns) at every
+       corner and both settings.
+   * - F2
+     - A chain of standard-cell delays after the detector, not the
+       replica, set the read margin, and the replica wordline led a far
+       row by about 0.1 ns.
+     - serious
+     - The replica wordline passes a copy of the decoder's enable
+       inverters and a NAND3 with the enable in the same place.  TAP is
+       the detector output, and LCLK, two hand-sized gates later, is the
+       sampling edge of master-slave output registers, so RD changes once.
+       The trip-to-close delay (85 to 227 ps) is written in
+       ``lvr_timing``.  The groups are 3 stacks of 8 and 3 of 14 (0.75 and
+       0.43 of a cell).  The long tap's 1.4 times swing is not met (see
+       ``signoff/pending``, row ``swing_ratio``).
+     - readpath: ``read_margin``, ``held_margin`` (40 samples at ss_cold
+       and fs_hot, nominal elsewhere), ``weakest_read_speed1``,
+       ``weakest_read_speed0``, ``weakest_read_ratio``, ``wordline_skew``,
+       ``readpath_rd_once``, ``precharge_after_lclk``; replica_ratio:
+       group spread at most half a cell's.  SPEED=1 access at ss_cold on
+       farrow went from 2.93 to 2.72 ns (schematic).
+   * - F3
+     - The wake bench could not see a wordline rising while VDDP ramps,
+       checked only row 15, and slept too briefly.
+     - minor
+     - Every row is preloaded, the highest RWL and WWL between SLEEP's fall
+       and READY are printed, every cell's split is checked at the end, and
+       the second sleep lasts 3 us.
+     - Project rows ``wake_wordlines`` (at most 0.2 V) and ``wake_cells``
+       (at least 0.9 V) at every corner and both settings.
+   * - F4
+     - farrow never set the worst leakage pattern.
+     - minor
+     - Rows 1 to 14 hold 0x00FF, so columns 0 to 7 have every unselected
+       read stack leaking and columns 8 to 15 none, and the run ends with
+       an idle edge.
+     - farrow at every corner and both settings, project row ``rd_hold``.
+   * - F5
+     - retention checked three cells 20 ns after the operating point, so
+       a cell unstable in DC but slow to flip would pass.
+     - minor
+     - DC butterfly of the bitcell with the wordlines low, both lobes from
+       one cell so that a mismatch sample is one cell.
+     - holdsnm, project row ``hold_snm`` (at least 200 mV) at ff_hot and
+       fs_hot.
+   * - F6
+     - CI ran two simulations side by side on eight cores and took
+       58 minutes.
+     - serious
+     - ``make test`` runs every configuration with one simulation on each
+       core.
+     - CI's printed wall time, recorded in the README.
+   * - F7
+     - ``make tables`` measured FO4 behind one shaping stage fed by a 50 ps
+       edge, 24 % above the kit's Liberty.
+     - minor
+     - Two FO4 shaping stages, whose side loads drive four inputs of their
+       own, and the Liberty figure printed beside the measured one.
+     - ``make tables``: 69.9 ps measured, 61.4 ps from the typical Liberty
+       for sg13g2_inv_1 at tt (doc/failures.rst, entry 12).
+   * - F8
+     - The plan had the project measure LU.b and the wide-metal spacing
+       itself.
+     - plan
+     - Dropped.  The kit's main and extra decks run in signoff's drc.
+     - drc of ``lvr_core`` in ``signoff/core.toml``.
+   * - F9
+     - Cells that no ``.ic`` set started at their trip point and fell to 0,
+       so the power bench read 0000 from most rows and left out most of the
+       read energy.
+     - serious
+     - Every bench that reads preloads every row.  The power figure comes
+       from the worst data: every written and every read bit toggling each
+       cycle, with the random traffic printed beside it.
+     - Locked row ``power`` at tt (``power.p_total_mw``; random traffic as
+       ``power.p_random_mw``).

@@ -165,3 +165,85 @@ schematic), because the CLK buffer drives the whole clock load and lags the
 SLEEP buffer by 0.08 to 0.15 ns.  SLEEP now leaves its source 0.2 ns later,
 t_WU at the pins is 7.88 to 7.95 ns, and the project row
 ``wake_release_lead`` holds the bench to at most 8 ns.
+
+14. Output register missed a nominal read
+-----------------------------------------
+
+With the short replica group at 1.5 times a cell's current (3 stacks of 4),
+``signoff sim`` of readpath at ss_cold on a working copy printed
+``reads_ok = 1``.  SO crossed half supply only 96 ps before LCLK, the
+master node had reached 0.72 V, and its hold feedback pulled it back.  The
+taps are now sized for the sense and register delay (short group 3 stacks
+of 8), and the weakest-cell search of readpath checks the result.
+
+15. Slow path from the detector to LCLK
+---------------------------------------
+
+Built from a kit ``nand2_1`` and ``inv_8``, with a kit ``inv_1`` on TAP,
+the path from TAP to LCLK took 214 ps at tt (readpath, schematic): TAP
+carried 3.7 um of gate and rose in 100 ps.  A hand-sized NAND2 and driver
+and a small TAPB inverter give 120 ps.
+
+16. Weakest-cell search that never bracketed
+--------------------------------------------
+
+The first search of readpath weakened the selected cell by its read width.
+At ss_cold a width of 0.10 um, below the kit's minimum, still drew 45 % of
+the nominal current (25.0 against 55.3 uA), so every width read at SPEED=0.
+The search now lowers both read gates of the selected cell by an offset and
+bisects it, measuring the current share on a probe copy.
+
+17. readpath run shorter than the read at ss_cold
+-------------------------------------------------
+
+The first readpath deck ended before LCLK fell at ss_cold, so its measures
+failed.  The run now lasts until 4 ns after the clock edge.
+
+18. Replica group spread over half a cell's
+-------------------------------------------
+
+The first mismatch run of groups of 10 to 12 devices (replica_ratio at
+ss_cold) gave a spread of up to 0.51 of a cell's.  The groups now have 24
+and 42 devices.
+
+19. Long tap short of 1.4 times the swing
+-----------------------------------------
+
+The long tap must give at least 1.4 times the short tap's bitline swing at
+the sampling edge.  Three attempts were recorded on the schematic slice of
+readpath:
+
+- groups of 3 stacks of 8 and 3 of 14 (0.75 and 0.43 of a cell), searched
+  at the five corners: 1.004 to 1.032;
+- a short group of 3 stacks of 4 (1.5 times a cell) at ss_cold, a working
+  copy not kept: the nominal read failed (entry 14);
+- the same short group at tt, a working copy not kept, which agreed with
+  the bound below.
+
+The cell that only just reads at SPEED=1 still needs 920 to 950 mV of swing
+at the sampling edge, for the sense inverter and the register (at ss_cold
+1080 mV less the 565 mV trip plus 408 mV).  A nominal cell therefore has
+discharged its bitline to about 0 V at the short tap's edge, and the ratio
+is bounded by VDDP over that swing: 1.17 at ss_cold, 1.27 at tt and 1.39 at
+ff_hot.  Reaching 1.4 needs a faster sense than the present
+``lvr_precharge`` gives.  The row ``swing_ratio`` stays in
+``signoff/pending`` with its best figure.
+
+20. Retention solved with floating probe nodes
+----------------------------------------------
+
+The first retention run on the extracted core (``signoff run`` of the
+whole configuration, ff_hot) stopped with "timestep too small" at the
+operating point, after "singular matrix: check node
+xdut.xcore.xcell_r0_c0.qb".  The deck still probed the cells by their
+schematic paths, and ngspice made each unknown name a new floating node.
+The deck now names the flat nets of the extracted core.
+
+21. Group strip off the ground rail after a re-sizing
+-----------------------------------------------------
+
+After the long group grew to 3 stacks of 14, LVS of the core found one
+read device whose source was on no net.  The layout placed the groups from
+the generator's sizes, but the ground rail of the dummy band ended 0.65 um
+short of the last strip.  The rail is now drawn under every strip of both
+groups, whatever their number.
