@@ -87,8 +87,10 @@ the finding stands in ``signoff/pending``.
      - serious
      - sf_hot is locked; ss 1.08 V 85 C and three more crossings are runs
        outside CI.
-     - Not run yet: the crossing runs come with the closing of corners and
-       stand in ``signoff/pending``.
+     - ``make corners``: farrow, wake, readpath and holdsnm at ss 1.08 V
+       85 C, sf 1.08 V -40 C, ff 1.08 V 85 C and ff 1.32 V -40 C, and
+       farrow with ff transistors and wcs wires and with ss transistors and
+       bcs wires, recorded in ``doc/corners.rst``.
    * - R8
      - The checkerboard in one run, and CI as planned, took far longer than
        the run limits.
