@@ -247,3 +247,22 @@ read device whose source was on no net.  The layout placed the groups from
 the generator's sizes, but the ground rail of the dummy band ended 0.65 um
 short of the last strip.  The rail is now drawn under every strip of both
 groups, whatever their number.
+
+22. Power over its limit on the extracted core
+----------------------------------------------
+
+With every row preloaded and every written and read bit toggling, the power
+run at tt on the extracted core (``signoff sim`` of power) gave 0.394 mW
+with the first cut's output latch and 0.404 mW after the output registers
+and the larger replica groups came in, against the specification's 0.4 mW.
+A copy of the macro with a zero-volt source in each block's supply (a
+working copy, not kept) split the 0.404 mW as follows: input registers
+0.116, write drivers 0.090, ``lvr_timing`` 0.052, precharge row 0.043,
+output stages on VDD 0.030, the two decoders 0.038, replica 0.013, output
+registers 0.015 and the array 0.006.  The extracted write bitlines carry 17
+to 23 fF, about 1.5 times the estimate.  Feeding the WBL driver from a small
+inverter on D instead of from WBLB raised the power to 0.409 mW, so the
+driver's short-circuit current was not the cause.  The write drivers were
+halved (NMOS 0.6 um, PMOS 1.0 um) and so was the LCLK driver, which gave
+0.395 mW in the same working copy, and farrow at ss_cold on it still read
+32 of 32 bits at both settings (2.90 and 3.36 ns).

@@ -41,8 +41,8 @@ XLNA   LCLKI  TAP     LN1  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 $ TAP nearest 
 XLNB   LN1    ARM     VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 $ two in series at twice the PMOS, for the falling edge
 XLPA   LCLKI  TAP     VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1 $ the rise only ends LCLK
 XLPB   LCLKI  ARM     VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1
-XLDP   LCLK   LCLKI   VDDP VDDP sg13_lv_pmos w=4.00u l=0.13u ng=4 $ 16 registers, about 30 fF
-XLDN   LCLK   LCLKI   VSS  VSS  sg13_lv_nmos w=1.50u l=0.13u ng=2 $ the fall only ends LCLK
+XLDP   LCLK   LCLKI   VDDP VDDP sg13_lv_pmos w=2.00u l=0.13u ng=2 $ 16 registers, about 30 fF
+XLDN   LCLK   LCLKI   VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u ng=1 $ the fall only ends LCLK
 XTD1   ARM    TAPB    VDDP VSS sg13g2_dlygate4sd3_1
 XTD2   TAPD2B ARM     VDDP VSS sg13g2_dlygate4sd1_1
 

@@ -144,12 +144,18 @@ its reason and best figure, and CI prints that list.
 Two commands set up a fresh machine and run everything:
 
     make install sim      # main job: farrow at CORNER=tt TEMP=27 SPEED=1, and the checkerboard at tt
-    make install test     # unit tests, then signoff run of the whole configuration
+    make install test     # unit tests, then signoff run of every configuration in signoff/
 
 `make sim CORNER=ss TEMP=-40 SPEED=0` runs farrow at another locked corner.
-`make netlist ROWS=16 SEG=8` regenerates the core (SEG=1 lumps each line,
-SEG=0 writes no chain), and `make tables` writes the gm/ID and fan-out-of-four
-tables under `build/tables/`.
+`make netlist` regenerates the core's schematic (`spice/lvr_core.spice`,
+without wire chains) and the read-path slice; `make netlist ROWS=16 SEG=8`
+also writes the chained core for schematic studies under `build/netlist/`
+(SEG=1 lumps each line).  `make layout` draws the core into
+`build/gds/lvr_core.gds`, and `make drc`, `make lvs` and `make pex` run
+signoff's drawn checks and its extraction on it (`signoff/core.toml`).
+`make corners` runs the crossing corners outside CI (`doc/corners.rst`), and
+`make tables` writes the gm/ID and fan-out-of-four tables under
+`build/tables/`.
 
 The sign-off tool `signoff` is needed. It comes with the machine and is not
 part of this project. Its last line says whether the macro is signed off, and
@@ -180,5 +186,7 @@ lock check (`signoff run signoff/lavregbank.toml --only lock`).
 
 ## 6 Documents
 
-- `doc/design_review.rst`: faults found in the plan and the run that covers each.
+- `doc/design_review.rst`: faults found in the plan and in the first cut, and the run that covers each.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
+- `doc/corners.rst`: the crossing-corner record.
+- `doc/plots/lvr_core.png`: the drawn core.
