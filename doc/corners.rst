@@ -52,9 +52,13 @@ configuration and adds these corners.
      - -40 C
      - bcs
 
-The record below is from one ``make corners CORES=6`` run on 2026-12-25
-(``signoff sim`` of farrow, wake, readpath and holdsnm at the first four
-corners with ``--samples 0``, then farrow at ff_wcs and ss_bcs).  The
+The record below is from one ``make corners CORES=6`` run on 2026-12-25,
+made before the write drivers and the LCLK driver were halved to bring the
+power under its limit (``doc/failures.rst``, entry 22).  After that change
+only farrow at ss_cold was run again outside CI (32 of 32 bits at both
+settings), and the crossings were not repeated.  The runs were
+``signoff sim`` of farrow, wake, readpath and holdsnm at the first four
+corners with ``--samples 0``, then farrow at ff_wcs and ss_bcs.  The
 macro benches simulate the extracted core with the schematic periphery,
 and readpath and holdsnm are schematic block benches.  The wire models act
 only in the periphery's own wires and in the readpath slice, since the

@@ -188,7 +188,7 @@ blocks, with the core extracted where the bench is a macro bench.
        inverters and a NAND3 with the enable in the same place.  TAP is
        the detector output, and LCLK, two hand-sized gates later, is the
        sampling edge of master-slave output registers, so RD changes once.
-       The trip-to-close delay (85 to 227 ps) is written in
+       The trip-to-close delay (91 to 238 ps) is written in
        ``lvr_timing``.  The groups are 3 stacks of 8 and 3 of 14 (0.75 and
        0.43 of a cell).  The long tap's 1.4 times swing is not met (see
        ``signoff/pending``, row ``swing_ratio``).

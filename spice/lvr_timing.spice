@@ -32,11 +32,11 @@ XRDEN  RDEN   RWIN    VDDP VSS sg13g2_buf_2
 * measures it as follows, longer at SPEED=0 for the slower replica edge.
 *
 *   corner     SPEED=1   SPEED=0
-*   tt         120 ps    134 ps
-*   ss_cold    194 ps    227 ps
-*   ff_hot      85 ps     93 ps
-*   sf_hot     156 ps    177 ps
-*   fs_hot     153 ps    171 ps
+*   tt         129 ps    142 ps
+*   ss_cold    206 ps    238 ps
+*   ff_hot      91 ps     98 ps
+*   sf_hot     162 ps    182 ps
+*   fs_hot     168 ps    184 ps
 XLNA   LCLKI  TAP     LN1  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 $ TAP nearest the output
 XLNB   LN1    ARM     VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u ng=1 $ two in series at twice the PMOS, for the falling edge
 XLPA   LCLKI  TAP     VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1 $ the rise only ends LCLK

@@ -49,7 +49,7 @@ cell-size read devices: 3 stacks of 8 (0.75 of a cell's read current) for
 SPEED=1 and 3 stacks of 14 (0.43) for SPEED=0. When the replica bitline
 crosses its detector, a copy of the sense inverter, LCLK rises two gates
 later and is the sampling edge of the 16 master-slave output registers, so RD
-changes once per read. The detector-to-LCLK delay (85 to 227 ps over the
+changes once per read. The detector-to-LCLK delay (91 to 238 ps over the
 corners) is part of the read timing and is written in `lvr_timing`.
 
 ## 2 Pins and use contract
