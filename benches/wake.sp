@@ -92,6 +92,11 @@ VWD0   s_wd0   0 0
 * ============================================================================
 * The step is left to the truncation error, up to 5 ns, so that the sleep
 * costs few points.  Clock and pin edges are breakpoints of their sources.
+
+* The operating point with VDDP collapsed found no solution at ss_cold
+* (singular matrix at a bitcell pull-up) without a shunt on every node.
+* 1 Tohm draws about 1 pA a node, far below the header's off current.
+.options rshunt=1e12
 .tran 10p {ter+tper} 0 5n
 
 * pins, wordlines at their drivers, VDDP

@@ -266,3 +266,18 @@ driver's short-circuit current was not the cause.  The write drivers were
 halved (NMOS 0.6 um, PMOS 1.0 um) and so was the LCLK driver, which gave
 0.395 mW in the same working copy, and farrow at ss_cold on it still read
 32 of 32 bits at both settings (2.90 and 3.36 ns).
+
+23. Wake operating point lost at ss_cold
+----------------------------------------
+
+The whole sign-off run on a clean clone after the replica timing and the
+driver change came in (``.ci/run``) gave no wake value at ss_cold at either
+setting: the operating point, solved with VDDP collapsed by ``.ic`` and
+every cell preloaded, failed in gmin and source stepping with a singular
+matrix at a bitcell pull-up's gate.  The same deck had converged at every
+corner before those changes.  Three copies of the deck were run at
+ss_cold.  With VDDP started at 0.05 V, dynamic gmin stepping failed again.
+With more gmin and source steps, the run was stopped before it finished.
+With ``.options rshunt=1e12`` (1 Tohm from every node to ground, about 1 pA
+a node) dynamic gmin stepping completed at both settings, and the wake deck
+now carries that option.

@@ -95,49 +95,49 @@ The sequencer must keep to these rules:
 
 ## 3 Results
 
-Every figure below is from the schematic: first-cut transistors with wire
-chains estimated from the planned pitches, and no drawn layout.  The runs
-were made on 2026-12-25 with ngspice 45 through `signoff`:
+The figures below come from the whole sign-off run of `.ci/run` on a clean
+clone of commit ede5997 with an empty HOME, on 2026-12-25 (run (a)), unless
+the last column names another run.  Every macro bench simulates the
+extracted core (capacitance only) with the periphery as schematic, with the
+wire loads of its own netlists.  readpath, replica_ratio, writemargin and
+holdsnm are block benches on the schematic; the readpath slice carries the
+generator's estimated wire chains.
 
-- (a) `signoff sim signoff/lavregbank.toml farrow wake power -j 3`: farrow
-  and wake at the five locked corners;
-- (b) `signoff run signoff/lavregbank.toml`: pattern, write_margin and
-  powerup at tt;
-- (c) `signoff sim signoff/lavregbank.toml retention --corner ff_hot`;
-- (d) `signoff sim signoff/lavregbank.toml power --corner tt`;
-- (e) `signoff sim signoff/lavregbank.toml powerup --corner X` at ss_cold
-  and ff_hot, outside CI.
-
-CI repeats (a) to (d) in its `signoff run`, and its run on a clean clone of
-the commit before this table's last edit printed the same figures.
+- (b) `signoff sim signoff/lavregbank.toml wake --corner ss_cold`, with the
+  wake deck's shunt option (doc/failures.rst, entry 23), since run (a) got
+  no wake value at ss_cold;
+- (c) `signoff sim signoff/lavregbank.toml readpath --corner
+  tt,ss_cold,ff_hot,sf_hot,fs_hot --samples 0`.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| access_speed1 | at most 4.0 ns | 2.93 ns (tt 1.72, ff_hot 1.20, sf_hot 2.20, fs_hot 2.20) | ss_cold | (a) |
-| access_speed0 | at most 9.0 ns | 3.19 ns (tt 1.83, ff_hot 1.26, sf_hot 2.36, fs_hot 2.34) | ss_cold | (a) |
-| farrow_corners | at least 32 bits | 32 bits at every corner, both SPEED settings | all five | (a) |
-| pattern_typical | 256 bits each half | 256 and 256 | tt | (b) |
-| wake | at most 20 ns | 12.76 ns (tt 11.52, ff_hot 10.98, sf_hot 12.03, fs_hot 12.03) | ss_cold | (a) |
-| retention | at most 6 uA | 1.17 uA, VDDP at 0.109 V | ff_hot | (c) |
-| write_margin | at least 100 mV, mean less 3 sigma | 271.4 mV over 40 samples | ss_cold | (b) |
-| power | at most 0.4 mW | 0.247 mW, with all 32 bits of its reads correct | tt | (d) |
-| so_hold (project) | 0 | 0 at every corner, both settings | all five | (a) |
-| ready_held_pattern (project) | 0 | 0 | tt | (b) |
-| ready_held_power (project) | 0 | 0 | tt | (d) |
-| ready_before_read (project) | at least 0.5 ns | 5.14 ns | ss_cold | (a) |
-| retention_held (project) | at least 1.0 V | 1.32 V | ff_hot | (c) |
-| powerup_reads (project) | 32 bits | 32 at tt; 32 at ss_cold and ff_hot | tt | (b), (e) |
-| powerup_ready_early (project) | 0 | 0 at tt, ss_cold and ff_hot | tt | (b), (e) |
-| powerup_ready_margin (project) | at least 0.5 ns | 6.95 ns at tt; 5.78 at ss_cold, 7.47 at ff_hot | tt | (b), (e) |
+| access_speed1 | at most 4.0 ns | 2.89 ns (tt 1.71, ff_hot 1.19, sf_hot 2.19, fs_hot 2.18), extracted core | ss_cold | (a) |
+| access_speed0 | at most 9.0 ns | 3.36 ns (tt 1.91, ff_hot 1.32, sf_hot 2.48, fs_hot 2.45), extracted core | ss_cold | (a) |
+| farrow_corners | at least 32 bits | 32 at every corner, both settings | all five | (a) |
+| pattern_typical | 256 bits each half | 256 and 256 | tt | (a) |
+| wake | at most 20 ns | WAKE_SS (tt 9.82, ff_hot 9.20, sf_hot 10.40, fs_hot 10.39), worse setting | ss_cold | (a), (b) |
+| retention | at most 6 uA | 1.15 uA | ff_hot | (a) |
+| write_margin | at least 100 mV, mean less 3 sigma | 266.0 mV over 40 samples, schematic | ss_cold | (a) |
+| power | at most 0.4 mW | 0.395 mW, every written and read bit toggling (random traffic 0.34 mW) | tt | (a) |
+| read_margin (project) | at least 420 mV, mean less 3 sigma | 507.6 mV over 40 samples | fs_hot, SPEED=1 | (a) |
+| held_margin (project) | at least 270 mV, mean less 3 sigma | 501.7 mV over 40 samples | ss_cold, SPEED=0 | (a) |
+| weakest_read_speed1 / speed0 (project) | at most 0.75 / 0.55 | 0.605 / 0.472 of a nominal cell's current | sf_hot / ff_hot | (a) |
+| swing_ratio (project) | at least 1.4 | 1.003 to 1.028, **not met** | all five | (a), (c) |
+| hold_snm (project) | at least 200 mV | 398.8 mV | fs_hot | (a) |
+| far_row_discharge (core) | at most 0.75 ns | 0.517 ns (tt 0.282, ff_hot 0.192), extracted core alone | ss_cold | (a) |
 
-The access rows of the specification are stated on the extracted array.
-Until the core is drawn they are judged on this schematic, and the drawn
-core stands in `signoff/pending`.  The model rows (model_access,
-read_fail_speed1, read_fail_speed0), the logic rows and the flow rows are not
-built yet and stand there too.
+Every other project row of `signoff/lavregbank.toml` (so_hold, rd_hold,
+ready_held_pattern, ready_held_power, ready_before_read,
+wake_release_lead, wake_wordlines, wake_cells, retention_held, the
+powerup rows, the readpath and replica_ratio rows) was met in run (a),
+except the wake rows at ss_cold, which come from run (b).  The drawn core
+is 62.32 by 50.03 um (3,118 um^2), with a 3.02 by 2.61 um bitcell (7.88
+um^2), and `signoff run signoff/core.toml` ended SIGNOFF PASS with zero DRC
+errors, an LVS match and the layout fault caught.
 
 Rows that are not met or not built yet stand in `signoff/pending`, each with
-its reason and best figure, and CI prints that list.
+its reason and best figure, and CI prints that list.  The model rows, the
+logic rows, the flow rows and the routed clock tree are not built yet.
 
 ## 4 Use
 
@@ -164,25 +164,25 @@ that failed stands in `signoff/pending`.
 
 ## 5 Simulation cost
 
-One farrow run at tt and SPEED=1 simulates 41 ns of the whole macro at
-transistor level (the 16 by 16 array with its replica column, dummy row,
-precharge row and eight-segment wire chains, the periphery, and the 28
-standard cells of `lvr_ctrl`).  It took 218 s of CPU time (217.6 s user,
-0.3 s system, 3 min 39 s wall, 374 MB resident), measured by
-`/usr/bin/time -v ngspice -b` on the deck that `signoff sim` wrote for
-farrow at tt (the same deck and cells as in run (a)), with two other
-ngspice runs on the machine.  The solver options are
-`method=gear reltol=1e-4 noopiter klu` from `signoff/lavregbank.toml`.
-One half of the checkerboard (171 ns, 17 edges) took about 15 minutes of
-wall time, with the other half beside it.
+The whole of CI (`.ci/run` on a clean clone of ede5997 beside `../shared`,
+with an empty HOME: install, logic synthesis, core generation and drawing,
+141 unit tests, `signoff run` of `signoff/core.toml` and of
+`signoff/lavregbank.toml` with one ngspice run on each of eight cores) took
+2221 s, 37 minutes, on 2026-12-25, with 186 CPU minutes.  That is over the
+specification's aim of 30 minutes.  The two halves of the checkerboard
+(about 14 minutes each) and the power run (about 20 minutes, 201 ns of the
+whole macro) dominate, and sign-off starts the power run only after the
+farrow and wake runs, so the last 15 minutes run on few cores.  The core's
+own configuration takes about 1.5 minutes of it.  That run ended SIGNOFF
+PASS for the core and SIGNOFF FAIL for the macro: the wake deck found no
+operating point at ss_cold (doc/failures.rst, entry 23).  The wake deck was
+mended and run again at the five corners (run (b) of section 3), but the
+whole of CI was not repeated after that change.
 
-The whole of CI (`.ci/run` on a clean clone with an empty HOME: install,
-logic synthesis, core generation, unit tests and the whole `signoff run`
-with two ngspice runs side by side) took 3471 s, 58 minutes, on 2026-12-25,
-and ended SIGNOFF OPEN with every measured row met and only the rows that
-are not built yet open.  That clone had no `../shared` beside it, so its
-lock check had nothing to compare (N/A); a clean clone beside it passed the
-lock check (`signoff run signoff/lavregbank.toml --only lock`).
+One farrow run of the macro with the extracted core takes about 5 CPU
+minutes at tt, one readpath margin run about 5 CPU seconds and one of its
+weakest-cell searches about 80 CPU seconds.  The solver options are
+`method=gear reltol=1e-4 noopiter klu` from `signoff/lavregbank.toml`.
 
 ## 6 Documents
 
