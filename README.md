@@ -103,9 +103,10 @@ wire loads of its own netlists.  readpath, replica_ratio, writemargin and
 holdsnm are block benches on the schematic; the readpath slice carries the
 generator's estimated wire chains.
 
-- (b) `signoff sim signoff/lavregbank.toml wake --corner ss_cold`, with the
-  wake deck's shunt option (doc/failures.rst, entry 23), since run (a) got
-  no wake value at ss_cold;
+- (b) `signoff sim signoff/lavregbank.toml wake` at the five corners, with
+  the wake deck's shunt option (doc/failures.rst, entry 23), since run (a)
+  got no wake value at ss_cold; at tt, ff_hot and sf_hot it gave the same
+  figures as run (a) to 0.01 ns;
 - (c) `signoff sim signoff/lavregbank.toml readpath --corner
   tt,ss_cold,ff_hot,sf_hot,fs_hot --samples 0`.
 
@@ -115,7 +116,7 @@ generator's estimated wire chains.
 | access_speed0 | at most 9.0 ns | 3.36 ns (tt 1.91, ff_hot 1.32, sf_hot 2.48, fs_hot 2.45), extracted core | ss_cold | (a) |
 | farrow_corners | at least 32 bits | 32 at every corner, both settings | all five | (a) |
 | pattern_typical | 256 bits each half | 256 and 256 | tt | (a) |
-| wake | at most 20 ns | WAKE_SS (tt 9.82, ff_hot 9.20, sf_hot 10.40, fs_hot 10.39), worse setting | ss_cold | (a), (b) |
+| wake | at most 20 ns | 11.31 ns (tt 9.82, ff_hot 9.20, sf_hot 10.40, fs_hot 10.39), SPEED=0, the worse setting | ss_cold | (b), (a) |
 | retention | at most 6 uA | 1.15 uA | ff_hot | (a) |
 | write_margin | at least 100 mV, mean less 3 sigma | 266.0 mV over 40 samples, schematic | ss_cold | (a) |
 | power | at most 0.4 mW | 0.395 mW, every written and read bit toggling (random traffic 0.34 mW) | tt | (a) |
