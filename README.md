@@ -105,7 +105,7 @@ generator's estimated wire chains.
 
 - (b) `signoff sim signoff/lavregbank.toml wake` at the five corners, with
   the wake deck's shunt option (doc/failures.rst, entry 23), since run (a)
-  got no wake value at ss_cold; at tt, ff_hot and sf_hot it gave the same
+  got no wake value at ss_cold; at the four other corners it gave the same
   figures as run (a) to 0.01 ns;
 - (c) `signoff sim signoff/lavregbank.toml readpath --corner
   tt,ss_cold,ff_hot,sf_hot,fs_hot --samples 0`.
