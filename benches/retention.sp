@@ -53,16 +53,12 @@ VWD0   s_wd0   0 0
 * Run
 * ============================================================================
 .save i(VVDD) v(xdut.vddp)
-+ v(xdut.xcore.xcell_r0_c0_q) v(xdut.xcore.xcell_r0_c0_qb) v(xdut.xcore.xcell_r15_c15_q)
-+ v(xdut.xcore.xcell_r15_c15_qb) v(xdut.xcore.xcell_r7_c8_q) v(xdut.xcore.xcell_r7_c8_qb)
 .tran 0.1n 20n
 .meas tran i_vdd avg i(VVDD) from=10n to=20n
 .meas tran i_retention_ua param='-i_vdd*1e6'
 .meas tran vddp_sleep_v find v(xdut.vddp) at=20n
 
-* checkerboard of preload_retention.inc: a cell holds (row + column) mod 2
-.meas tran split_r0_c0   find par('v(xdut.xcore.xcell_r0_c0_qb)-v(xdut.xcore.xcell_r0_c0_q)') at=20n
-.meas tran split_r15_c15 find par('v(xdut.xcore.xcell_r15_c15_qb)-v(xdut.xcore.xcell_r15_c15_q)') at=20n
-.meas tran split_r7_c8   find par('v(xdut.xcore.xcell_r7_c8_q)-v(xdut.xcore.xcell_r7_c8_qb)') at=20n
+* The split of each probe cell at 20 ns is measured in preload_retention.inc,
+* which names the cells' nodes.
 .meas tran cells_held_v  param='min(min(split_r0_c0,split_r15_c15),split_r7_c8)'
 .end

@@ -69,3 +69,12 @@ def test_committed_files_are_current(tmp_path):
         assert path.read_text().splitlines()[1:] == committed.splitlines()[1:], bench
     committed = open(os.path.join(here, "cells_end.inc")).read().splitlines()[1:]
     assert committed == preload.cells_end_lines()
+
+
+def test_retention_probes_measure_high_less_low():
+    contents = {0: 0b0, 7: 1 << 8, 15: 0b0}
+    lines = preload.retention_probe_lines(contents)
+    meas = [line for line in lines if line.startswith(".meas")]
+    assert len(meas) == 3
+    assert "v(xdut.xcore.xcell_r0_c0_qb)-v(xdut.xcore.xcell_r0_c0_q)" in meas[0]
+    assert "v(xdut.xcore.xcell_r7_c8_q)-v(xdut.xcore.xcell_r7_c8_qb)" in meas[2]
