@@ -21,6 +21,7 @@ include make/logic.mk
 include make/tables.mk
 include make/corners.mk
 include make/layout.mk
+include make/model.mk
 
 # ============================================================================
 # Tools

@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------------
+# macro.py    Whole-macro access run of the extracted core
+# ----------------------------------------------------------------------------
+"""One short transistor run of the whole macro, as farrow reads the far row.
+
+Edge 0 writes the farrow word W to row 15 while reading row 0 (which holds
+~W), edge 1 reads row 15, and edge 2 is idle.  Every RD bit moves at edge
+1, and the access is taken from CLK to the latest RD crossing, by the same
+code as farrow's.  The preload is farrow's, so rows 1 to 14 leak into
+columns 0 to 7.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from model import spice
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+PERIOD_NS = 10.0
+FIRST_EDGE_NS = 1.0
+STOP_NS = FIRST_EDGE_NS + 2 * PERIOD_NS + 1.5
+
+
+def deck(header, netlist, vdd):
+    tper = PERIOD_NS
+    t0 = FIRST_EDGE_NS
+    tc = t0 + 0.5
+    edge = 0.05
+    word = measure.FARROW_WORD
+
+    def step(start, stop, high_first):
+        a, b = (vdd, 0) if high_first else (0, vdd)
+        return f"pwl(0 {a} {start:.4g}n {a} {start + edge:.4g}n {b})"
+
+    address = f"pwl(0 0 {tc:.4g}n 0 {tc + edge:.4g}n {vdd})"
+    write_address = f"pwl(0 {vdd} {tc:.4g}n {vdd} {tc + edge:.4g}n 0)"
+    lines = [
+        "model access: whole macro with the extracted core, far-row read at SPEED=1",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/benches/macro_pins.inc",
+        f".include {ROOT}/benches/supplies.inc",
+        f".include {ROOT}/benches/awake.inc",
+        f".include {ROOT}/benches/preload_farrow.inc",
+        "",
+        f"VCLK   s_clk   0 pulse(0 {vdd} {t0}n {edge}n {edge}n {tper / 2 - edge:.4g}n {tper}n)",
+        "VSLEEP s_sleep 0 0",
+        f"VSPEED s_speed 0 {vdd}",
+        f"VRE    s_re    0 {step(tc + tper, None, True)}",
+        f"VWE    s_we    0 {step(tc, None, True)}",
+    ]
+    for bit in range(4):
+        lines.append(f"VRA{bit}   s_ra{bit}   0 {address}")
+        lines.append(f"VWA{bit}   s_wa{bit}   0 {write_address}")
+    for bit in range(measure.BITS):
+        level = vdd if word >> bit & 1 else 0
+        lines.append(f"VWD{bit:<3d} s_wd{bit} 0 {level}")
+    lines += [
+        "",
+        f".tran 10p {STOP_NS:.4g}n 0 200p",
+        f".include {ROOT}/benches/save_pins.inc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def access(folder, header, netlist, vdd):
+    """CLK to the latest RD crossing of the far-row read, in seconds."""
+    spice.run(folder, "access", deck(header, netlist, vdd))
+    try:
+        waves = measure.Waves(Path(folder) / "waves.txt")
+        records = measure.cycles(waves, vdd)
+        reads = measure.expected_reads(records, measure.preload_of("farrow", 0))
+        bits_ok, checked, worst = measure.check_reads(waves, reads, vdd, PERIOD_NS * 1e-9,
+                                                      rows={measure.WORDS - 1})
+    except measure.MeasureError as error:
+        raise spice.SpiceError(f"access run: {error}") from None
+    if checked != measure.BITS or bits_ok != checked:
+        raise spice.SpiceError(f"access run read {bits_ok} of {checked} bits of row 15")
+    if worst is None:
+        raise spice.SpiceError("access run: no RD bit moved")
+    return worst, bits_ok
