@@ -18,13 +18,13 @@ variables, never counted from samples.
 import argparse
 import csv
 import os
+import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from model import blocks, column, macro, probability, spice
+from model import blocks, macro, probability, spice
 
 SEED = 7
 SUPPLIES = (1.08, 1.20, 1.32)
@@ -69,6 +69,13 @@ def model_access(p):
     """SPEED=1 access: clock to replica wordline, replica to its detector, trip to LCLK, LCLK to RD."""
     path = probability.ReadPath(p, 1)
     return p["clk_to_wordline_1"] + path.replica_time() + p["trip_to_lclk_1"] + p["lclk_to_rd"]
+
+
+def cpu_seconds():
+    """CPU time of this command and of the simulations that it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def environment():
@@ -123,7 +130,6 @@ def run_model(env):
     netlist = env["SIGNOFF_NETLIST"]
     context = blocks.Context(header, netlist, folder / "blocks", vdd)
 
-    start = time.process_time()
     p = parameters(context, netlist)
     print_parameters(p)
     t_model = model_access(p)
@@ -134,6 +140,7 @@ def run_model(env):
     t_sim, _ = macro.access(folder / "access", context.header, netlist, vdd)
     emit("t_access_sim_ns", t_sim * 1e9)
     emit("access_error_pct", abs(t_model - t_sim) / t_sim * 100)
+    emit("cpu_s", cpu_seconds())
     return 0
 
 
@@ -194,6 +201,7 @@ def run_failprob(env):
             writer.writerow([f"{supply:.2f}"] + [f"{figures[name]:.4g}" for name in
                             ("p_fail_speed1", "p_fail_speed0", "margin_sigma_speed1", "margin_sigma_speed0")])
     print(f"failprob curve: {table}")
+    emit("cpu_s", cpu_seconds())
     for supply, figures in rows:
         print(f"failprob vdd {supply:.2f} V: SPEED=1 {figures['p_fail_speed1']:.3g} "
               f"({figures['margin_sigma_speed1']:.2f} sigma), SPEED=0 {figures['p_fail_speed0']:.3g} "

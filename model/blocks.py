@@ -12,8 +12,6 @@ timing       the decoder, replica, timing and readout blocks around the
              extracted core, for the delays around the replica discharge
 """
 
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -405,9 +403,10 @@ def timing(context, netlist, detector_trip, sense_trip):
     the bitline must be that low, not just past the sense trip, for the
     register to take the read.
 
-    A tap's replica wordline is found by its name in whichever read it
-    rose, so that the model follows the tap that the setting is meant to
-    take.
+    Every piece of a tap's replica path (its wordline, and the delay from
+    the detector's trip to LCLK, which its bitline's slope sets) is taken
+    from whichever read raised the wordline of that name, so that the model
+    follows the tap that the setting is meant to take.
     """
     spice.run(context.folder, "timing", timing_deck(context, netlist))
     try:
@@ -439,12 +438,10 @@ def timing(context, netlist, detector_trip, sense_trip):
             if len(risen) != 1:
                 raise spice.SpiceError(f"{tap} rose in {len(risen)} reads, one expected")
             read = risen[0]
-            own = reads[setting]
             result[f"clk_to_wordline_{setting}"] = read[tap] - read["clk"]
             result[f"row_to_replica_{setting}"] = read[tap] - read["rwl"]
-            result[f"trip_to_lclk_{setting}"] = own["lclk"] - own["trip"]
-            risen_here = [name for name in TAPS.values() if own[name] is not None]
-            result[f"replica_block_{setting}"] = own["trip"] - own[risen_here[0]] if risen_here else math.nan
+            result[f"trip_to_lclk_{setting}"] = read["lclk"] - read["trip"]
+            result[f"replica_block_{setting}"] = read["trip"] - read[tap]
 
         second = reads[1]
         edges = [(f"rd{bit}", "rise" if want else "fall") for bit, want in enumerate(bits(WORD))]
@@ -567,9 +564,7 @@ def read_delays(context, netlist, detector_trip, sense_trip):
         if len(risen) != 1:
             raise spice.SpiceError(f"{tap} rose in {len(risen)} reads, one expected")
         read = risen[0]
-        own = reads[setting]
         result[f"row_to_replica_{setting}"] = read[tap] - read["rwl"]
-        result[f"trip_to_lclk_{setting}"] = own["lclk"] - own["trip"]
-        risen_here = [name for name in TAPS.values() if own[name] is not None]
-        result[f"replica_block_{setting}"] = own["trip"] - own[risen_here[0]]
+        result[f"trip_to_lclk_{setting}"] = read["lclk"] - read["trip"]
+        result[f"replica_block_{setting}"] = read["trip"] - read[tap]
     return result

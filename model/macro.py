@@ -10,7 +10,6 @@ code as farrow's.  The preload is farrow's, so rows 1 to 14 leak into
 columns 0 to 7.
 """
 
-import os
 import sys
 from pathlib import Path
 

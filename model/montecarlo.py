@@ -11,7 +11,6 @@ do not hold the read 1 and the held 0 (reads_ok below 2).
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
