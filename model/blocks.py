@@ -3,13 +3,8 @@
 # ----------------------------------------------------------------------------
 """Decks that the model writes and runs at one corner and supply.
 
-curves       read-stack, leakage, keeper and group currents against the
-             bitline, and the sense and detector trips, nominal
-spread       many copies of each in one mismatch run, for the sigmas
-capacitance  the extracted core's devices on RBL15 and RRBL, by the charge
-             of a ramp down and back up
-timing       the decoder, replica, timing and readout blocks around the
-             extracted core, for the delays around the replica discharge
+Each includes the corner's header and the bench's cells, and the core is
+always the extracted one that signoff puts in the cell netlist.
 """
 
 import sys

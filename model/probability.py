@@ -63,17 +63,18 @@ def gauss_nodes(count=NODES):
     return nodes, weights / weights.sum()
 
 
-def threshold(times, grid, deadline, falling=True):
+def threshold(times, grid, deadline):
     """Deviation at which a bitline's time equals the deadline.
 
-    times[k] is the time at grid[k].  With falling times (more current,
-    earlier), the bitline is late for every deviation below the result.
-    Outside the grid the result is clamped to one of its ends.
+    times[k] is the time at grid[k], and falls along the rising grid (more
+    current, earlier).  Below the result the bitline is later than the
+    deadline, above it earlier.  Outside the grid the result is clamped to
+    its ends, so a bitline that never reaches its level gives the top end.
     """
     times = np.asarray(times, dtype=float)
-    finite = np.where(np.isfinite(times), times, 1e3)
-    order = np.argsort(finite)
-    return np.interp(deadline, finite[order], np.asarray(grid)[order])
+    late = -np.where(np.isfinite(times), times, 1e3)
+    late = np.maximum.accumulate(late)
+    return np.interp(-np.asarray(deadline), late, np.asarray(grid, dtype=float))
 
 
 class ReadPath:
@@ -149,7 +150,7 @@ class ReadPath:
             limit = threshold(times, DC_GRID, deadlines)
             tails = np.vectorize(normal_tail)(limit / self.sigma_cell)
             total += weights[k] * float(np.einsum("i,j,ij->", weights, weights, tails))
-        return total
+        return min(total, 1.0)
 
     def p_held(self, count=NODES):
         nodes, weights = gauss_nodes(count)
@@ -163,7 +164,7 @@ class ReadPath:
             limit = threshold(times, DL_GRID, deadlines)
             tails = np.vectorize(normal_tail)(-limit / self.sigma_leak_sum)
             total += weights[k] * float(np.einsum("i,j,ij->", weights, weights, tails))
-        return total
+        return min(total, 1.0)
 
     def cell_margin_sigma(self):
         """Shortfall of the cell's current that just fails, others nominal, in the cell's sigma."""

@@ -215,3 +215,18 @@ def test_bench_without_its_environment_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     assert bench.main(["model"]) != 0
     assert bench.main(["failprob"]) != 0
+
+
+def test_held_bitline_that_never_reaches_the_trip_never_fails():
+    p = synthetic()
+    p["keeper"] = 1e-6 * np.ones_like(VOLTS)
+    p["keeper"][-1] = 0.0
+    p["leak"] = 1e-15 * np.ones_like(VOLTS)
+    p["sigma_leak"] = 0.01
+    assert probability.ReadPath(p, 1).p_held() == 0.0
+
+
+@pytest.mark.parametrize("times, expected", [([3.0, 2.0, 1.0], 0.5), ([np.inf, 2.0, 1.0], 0.5),
+                                             ([np.inf, np.inf, np.inf], 1.0), ([1.0, 0.5, 0.2], -1.0)])
+def test_threshold_of_a_falling_time(times, expected):
+    assert probability.threshold(times, [-1.0, 0.0, 1.0], 1.5) == pytest.approx(expected)
