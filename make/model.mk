@@ -2,7 +2,7 @@
 # model.mk    Read-path model and its Monte Carlo check
 # ----------------------------------------------------------------------------
 
-MODEL_DIR       := build/model
+MODEL_DIR       := build/signoff-model
 MC_SAMPLES      ?= 200
 MC_CORNER       := ss_cold
 MC_CORES        ?= 4
