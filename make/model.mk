@@ -28,12 +28,12 @@ model: all
 MC_RUN   = signoff sim $(CONFIG) readpath --corner $(MC_CORNER) --samples $(MC_SAMPLES) --at speed=1 -j $(MC_CORES) --out $(MODEL_DIR)/montecarlo
 MC_MODEL = signoff sim $(CONFIG) failprob --corner $(MC_CORNER) --at vdd=1.08 --out $(MODEL_DIR)/montecarlo-model
 
+MC_COMPARE = $(PYTHON) -m model.montecarlo $(MODEL_DIR)/montecarlo/spec/readpath \
+  $(MODEL_DIR)/montecarlo-model/spec/failprob/$(MC_CORNER)_vdd_1.08/command.log \
+  --out doc/montecarlo.rst --corner $(MC_CORNER)
+
 montecarlo: all
 	@mkdir -p $(MODEL_DIR)
 	$(MC_RUN) > $(MODEL_DIR)/montecarlo.log 2>&1 || true
 	$(MC_MODEL) > $(MODEL_DIR)/montecarlo-model.log 2>&1 || true
-	$(PYTHON) -m model.montecarlo $(MODEL_DIR)/montecarlo/spec/readpath \
-	  $(MODEL_DIR)/montecarlo-model/spec/failprob/$(MC_CORNER)_vdd_1.08/command.log \
-	  --out doc/montecarlo.rst --corner $(MC_CORNER) \
-	  --command "$(MC_RUN)" --command "$(MC_MODEL)" \
-	  --command "$(PYTHON) -m model.montecarlo ..."
+	$(MC_COMPARE) --command "$(MC_RUN)" --command "$(MC_MODEL)" --command "$(MC_COMPARE)"

@@ -230,3 +230,34 @@ def test_held_bitline_that_never_reaches_the_trip_never_fails():
                                              ([np.inf, np.inf, np.inf], 1.0), ([1.0, 0.5, 0.2], -1.0)])
 def test_threshold_of_a_falling_time(times, expected):
     assert probability.threshold(times, [-1.0, 0.0, 1.0], 1.5) == pytest.approx(expected)
+
+
+# ============================================================================
+# Monte Carlo record
+# ============================================================================
+
+def test_montecarlo_summary_known_answer():
+    from model import montecarlo
+    result = montecarlo.summary(montecarlo.sample_figures(CASES / "model_montecarlo"))
+    assert result["count"] == 3
+    assert result["mean"] == pytest.approx(550.0)
+    assert result["sigma"] == pytest.approx(20.0)
+    assert result["minimum"] == pytest.approx(530.0)
+    assert result["failures"] == 1
+
+
+def test_montecarlo_minimum_in_both_orders():
+    from model import montecarlo
+    assert montecarlo.summary([(540.0, 2), (520.0, 2)])["minimum"] == 520.0
+    assert montecarlo.summary([(520.0, 2), (540.0, 2)])["minimum"] == 520.0
+
+
+def test_montecarlo_missing_or_garbled_fails(tmp_path):
+    from model import montecarlo
+    with pytest.raises(spice.SpiceError):
+        montecarlo.sample_figures(tmp_path)
+    with pytest.raises(spice.SpiceError):
+        montecarlo.sample_figures(CASES / "model_montecarlo_garbled")
+    with pytest.raises(spice.SpiceError):
+        montecarlo.model_figures(CASES / "model_figures.log")
+    assert montecarlo.main([str(tmp_path), str(tmp_path / "none.log"), "--out", str(tmp_path / "x.rst")]) != 0
