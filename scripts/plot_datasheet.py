@@ -104,9 +104,10 @@ def plot_failprob(curve, output, label):
 
     figure, axes = plt.subplots(figsize=(6.0, 3.2), dpi=100)
     vdd = [point[0] for point in curve]
-    floor = 1e-30
     for column, speed, colour in ((1, 1, "#2060c0"), (2, 0, "#c06020")):
-        axes.semilogy(vdd, [max(point[column], floor) for point in curve], "o-",
+        # a probability of exactly 0 has no place on a log axis, so it is left out
+        shown = [(supply, point[column]) for supply, point in zip(vdd, curve) if point[column] > 0]
+        axes.semilogy([s for s, _ in shown], [p for _, p in shown], "o-",
                       color=colour, label=f"SPEED={speed}")
     axes.axhline(1e-6, color="grey", linestyle="--", linewidth=1)
     axes.set_xlabel("VDD (V)")
