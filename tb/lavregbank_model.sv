@@ -1,0 +1,113 @@
+// ----------------------------------------------------------------------------
+// lavregbank_model.sv    behavioural model of the macro at its pins
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module lavregbank_model #(
+  parameter real T_WINDOW  = 0.4,  // CLK to the read and write windows
+  parameter real T_ACCESS1 = 3.0,  // CLK to RD, SPEED=1
+  parameter real T_ACCESS0 = 7.0,  // CLK to RD, SPEED=0
+  parameter real T_WAKE    = 6.0   // SLEEP fall to READY, under t_WU less 0.5 ns
+) (
+  input  logic        CLK,
+  input  logic        RE,
+  input  logic [3:0]  RA,
+  input  logic        WE,
+  input  logic [3:0]  WA,
+  input  logic [15:0] WD,
+  input  logic        SPEED,
+  input  logic        SLEEP,
+  output logic [15:0] RD,
+  output logic        READY
+);
+
+  // ==========================================================================
+  // Header and PWROK latch
+  // ==========================================================================
+  // SLEEP clears the latch at once and a release sets it T_WAKE later. Each
+  // change of SLEEP is counted, so a wait that a later pulse overtook is void.
+  logic   pwrok;
+  integer sleep_changes = 0;
+
+  initial pwrok = 1'b0;
+
+  task automatic wake_after(input integer change);
+    #(T_WAKE);
+    if (SLEEP === 1'b0 && sleep_changes == change) pwrok = 1'b1;
+  endtask
+
+  always @(SLEEP) begin
+    sleep_changes = sleep_changes + 1;
+    if (SLEEP !== 1'b0)
+      pwrok = 1'b0;
+    else
+      fork
+        wake_after(sleep_changes);
+      join_none
+  end
+
+  assign READY = pwrok;
+
+  // ==========================================================================
+  // Input registers
+  // ==========================================================================
+  // The synthesised RTL itself, with PWROK on its reset as in the macro.
+  logic        re_q;
+  logic        we_q;
+  logic [3:0]  ra_q;
+  logic [3:0]  wa_q;
+  logic [15:0] wd_q;
+  logic        speed_q;
+
+  lvr_ctrl ctrl (
+    .clk     (CLK),
+    .rst_n   (pwrok),
+    .re      (RE),
+    .we      (WE),
+    .ra      (RA),
+    .wa      (WA),
+    .wd      (WD),
+    .speed   (SPEED),
+    .re_q    (re_q),
+    .we_q    (we_q),
+    .ra_q    (ra_q),
+    .wa_q    (wa_q),
+    .wd_q    (wd_q),
+    .speed_q (speed_q)
+  );
+
+  // ==========================================================================
+  // Array and output register
+  // ==========================================================================
+  logic [15:0] array [16];
+  logic [15:0] rd_latch;
+  logic        window;
+
+  assign #(T_WINDOW) window = CLK;
+
+  initial rd_latch = 'x;
+
+  always @(posedge window) begin
+    if (pwrok === 1'b1) begin
+      if (we_q) array[wa_q] <= wd_q;
+
+      // Same-row read and write in one cycle is outside the use contract.
+      if (re_q) begin
+        if (speed_q)
+          rd_latch <= #(T_ACCESS1 - T_WINDOW) (we_q && wa_q == ra_q) ? 16'bx : array[ra_q];
+        else
+          rd_latch <= #(T_ACCESS0 - T_WINDOW) (we_q && wa_q == ra_q) ? 16'bx : array[ra_q];
+      end
+    end
+  end
+
+  // The output register sits on the gated supply and loses its data asleep.
+  always @(negedge pwrok) rd_latch <= 'x;
+
+  // ==========================================================================
+  // Isolation
+  // ==========================================================================
+  assign RD = pwrok === 1'b1 ? rd_latch : 16'h0000;
+
+endmodule
