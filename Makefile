@@ -15,9 +15,10 @@ CORES   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all install netlist stimulus sim test clean
-all: logic netlist stimulus layout
+all: logic flow netlist stimulus layout
 
 include make/logic.mk
+include make/flow.mk
 include make/tables.mk
 include make/corners.mk
 include make/layout.mk
@@ -25,10 +26,11 @@ include make/layout.mk
 # ============================================================================
 # Tools
 # ============================================================================
-# ngspice, Yosys and signoff come with the machine and are only checked.
+# ngspice, Yosys, Icarus, OpenROAD and signoff come with the machine and are
+# only checked.
 install:
 	@command -v patch >/dev/null || { apt-get update -q && apt-get install -y -q patch; }
-	@for tool in ngspice yosys signoff patch; do \
+	@for tool in ngspice yosys iverilog vvp openroad signoff patch; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "no ihp-sg13g2 under $(PDK_ROOT)" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib gdstk==1.0.3
