@@ -15,7 +15,7 @@ CORES   ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all install netlist stimulus sim test clean
-all: logic flow netlist stimulus layout
+all: logic flow routed netlist stimulus layout
 
 include make/logic.mk
 include make/flow.mk

@@ -26,6 +26,7 @@ for corner in slow fast; do
     openroad -no_init -no_splash -exit flow/timing.tcl > "$out/timing_$corner.log" 2>&1
 done
 
-grep -o '"finish__design__instance__\(count\|area\)": [0-9.]*' $logs/6_report.json || true
+grep -o '"finish__design__\(instance__\(count\|area\)__stdcell\|core__area\|die__area\)": [0-9.]*' \
+  $logs/6_report.json || true
 python3 flow/flow_figures.py --route-metrics $logs/5_2_route.json --route-drc $reports/5_route_drc.rpt \
   --sta-slow "$out/timing_slow.log" --sta-fast "$out/timing_fast.log"

@@ -25,6 +25,7 @@ export CORE_UTILIZATION   = 35
 export PLACE_DENSITY      = 0.60
 export MAKE_TRACKS        = $(PROJECT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL      = $(PROJECT_ROOT)/flow/fastroute.tcl
+export IO_CONSTRAINTS     = $(PROJECT_ROOT)/flow/pins.tcl
 
 # ============================================================================
 # Clock tree

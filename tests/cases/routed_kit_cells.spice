@@ -1,0 +1,9 @@
+* pin lines of the kit cells in the routed test netlist
+.subckt sg13g2_buf_2 X A VDD VSS
+.ends
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ends
+.subckt sg13g2_tiehi L_HI VDD VSS
+.ends
