@@ -20,12 +20,14 @@ XCTRL CLK PWROK RE WE RA3 RA2 RA1 RA0 WA3 WA2 WA1 WA0
 + SPEED re_q we_q ra_q3 ra_q2 ra_q1 ra_q0 wa_q3 wa_q2 wa_q1 wa_q0
 + wd_q15 wd_q14 wd_q13 wd_q12 wd_q11 wd_q10 wd_q9 wd_q8
 + wd_q7 wd_q6 wd_q5 wd_q4 wd_q3 wd_q2 wd_q1 wd_q0
-+ speed_q VDDP VSS lvr_ctrl
++ speed_q CLK_LEAF VDDP VSS lvr_ctrl
 
 * ============================================================================
 * Timing and replica
 * ============================================================================
-XTIMING CLK re_q we_q TAP PWROK RDEN WREN PRE_N LCLK VDDP VSS lvr_timing
+* The windows start from the clock-tree leaf of re_q and we_q, so that they
+* never open before those registers have been clocked.
+XTIMING CLK_LEAF re_q we_q TAP PWROK RDEN WREN PRE_N LCLK VDDP VSS lvr_timing
 XREPLICA RDEN speed_q RRBL RRWL_SHORT RRWL_LONG TAP VDDP VSS lvr_replica
 
 * ============================================================================

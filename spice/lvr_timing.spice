@@ -6,8 +6,8 @@
 * dummy decode delay
 * Covers clock-to-Q of the address registers and the predecoder, so that
 * no window opens on the previous cycle's row.  CLK must not reach this
-* block before it reaches those registers, so once lvr_ctrl gets a clock
-* tree, CLK here is taken from one of its leaves.
+* block before it reaches those registers, so it is the clock-tree leaf of
+* re_q and we_q in the routed lvr_ctrl.
 XDD1   CLKD1  CLK     VDDP VSS sg13g2_dlygate4sd1_1
 XDD2   CLKD   CLKD1   VDDP VSS sg13g2_dlygate4sd2_1
 
