@@ -27,6 +27,10 @@ export MAKE_TRACKS        = $(PROJECT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL      = $(PROJECT_ROOT)/flow/fastroute.tcl
 export IO_CONSTRAINTS     = $(PROJECT_ROOT)/flow/pins.tcl
 
+# The ports are inner nets of the macro, a short way from its pin buffers,
+# decoders and drivers, so port buffers would only add switching power.
+export DONT_BUFFER_PORTS  = 1
+
 # ============================================================================
 # Clock tree
 # ============================================================================
