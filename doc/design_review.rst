@@ -53,8 +53,10 @@ the finding stands in ``signoff/pending``.
      - Group ratios from the DC bench ``replica_ratio`` at the five
        corners, on the schematic (figures beside the groups in
        ``scripts/gen_core.py``); readpath prints the sense trip at every
-       corner; ``farrow_corners`` at all five corners in CI.  The model
-       bench that prints trips and ratios comes with the model.
+       corner; ``farrow_corners`` at all five corners in CI.  The ``model``
+       bench prints the sense and detector trips and both groups'
+       current ratios at every corner in CI (``doc/datasheet.rst``,
+       section 9).
    * - R4
      - The replica had a single read stack, a light wordline and an
        unextracted bitline, so the claimed margin was 2.7 to 3.5 sigma and
@@ -66,8 +68,12 @@ the finding stands in ``signoff/pending``.
        wordline through a copy of the decoder's whole enable path over a
        dummy row of 16 read-access gates, and the replica column generated,
        drawn and extracted with the core.
-     - Not built yet: the model, ``failprob`` and ``model_access`` come with
-       the model step and stand in ``signoff/pending``.
+     - ``model_access`` at every corner (the model carries the replica's
+       own mismatch, the trip mismatch of sense and detector and the
+       wordline skew); ``failprob`` prints the failure probability and the
+       margin in sigma at 1.08 V at every corner and both settings; a
+       Monte Carlo of 200 fixed-seed readpath samples at ss_cold, SPEED=1,
+       beside the model's figure (``doc/montecarlo.rst``).
    * - R5
      - With SLEEP asynchronous the worst release phase made wake about 20 ns.
      - fatal
@@ -97,7 +103,8 @@ the finding stands in ``signoff/pending``.
      - serious
      - pattern runs as two halves in parallel.  farrow, pattern and power
        start awake, with the PWROK latch set by ``.ic``; farrow is four
-       edges long; the step is left to the truncation error up to 200 ps.
+       edges long; the model's whole-macro access run is 22.5 ns; the step
+       is left to the truncation error up to 200 ps.
      - The CPU time of a full-macro run and the CI wall time are recorded in
        the README (section Simulation cost).
    * - R9
@@ -123,10 +130,12 @@ the finding stands in ``signoff/pending``.
      - A routed clock tree delays the registers but not ``lvr_timing``, so a
        window can open on the previous cycle's row.
      - serious
-     - Rule for the flow step: ``lvr_timing`` is fed from a leaf of the
-       routed clock tree, and the transistor benches use the routed netlist
-       with its wire loads.
-     - Not built yet: stands in ``signoff/pending`` until the flow is built.
+     - ``lvr_timing`` takes CLK_LEAF, the leaf of the routed clock tree
+       that clocks ``re_q`` and ``we_q``, and every transistor bench
+       simulates the routed ``lvr_ctrl`` with its extracted wire
+       capacitance (``scripts/routed_netlist.py``).
+     - Every macro bench in CI; the dummy decode delay of ``lvr_timing``
+       now starts at the leaf, about 0.2 ns after CLK at tt.
    * - S2
      - VDD rising with SLEEP low could leave PWROK set with no reset, and
        precharge never returning.
@@ -190,8 +199,9 @@ blocks, with the core extracted where the bench is a macro bench.
        sampling edge of master-slave output registers, so RD changes once.
        The trip-to-close delay (91 to 238 ps) is written in
        ``lvr_timing``.  The groups are 3 stacks of 8 and 3 of 14 (0.75 and
-       0.43 of a cell).  The long tap's 1.4 times swing is not met (see
-       ``signoff/pending``, row ``swing_ratio``).
+       0.43 of a cell).  The model adds the trip-to-LCLK delay from its own
+       block run at each corner.  The long tap's 1.4 times swing is not met
+       (see ``signoff/pending``, row ``swing_ratio``).
      - readpath: ``read_margin``, ``held_margin`` (40 samples at ss_cold
        and fs_hot, nominal elsewhere), ``weakest_read_speed1``,
        ``weakest_read_speed0``, ``weakest_read_ratio``, ``wordline_skew``,

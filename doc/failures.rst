@@ -281,3 +281,100 @@ With more gmin and source steps, the run was stopped before it finished.
 With ``.options rshunt=1e12`` (1 Tohm from every node to ground, about 1 pA
 a node) dynamic gmin stepping completed at both settings, and the wake deck
 now carries that option.
+
+24. Failure probability of one at ss_cold
+-----------------------------------------
+
+The first ``failprob`` runs at ss_cold, ff_hot and sf_hot (``signoff sim``
+of failprob at 1.08 V) printed a probability of 1 at ss_cold.  There the
+held bitline never reaches the sense trip for any leakage on the model's
+grid, since 15 cells leak about 0.05 pA against the keeper.  The search for
+the failing leakage then stopped at the low end of the grid and counted
+every read as a failure.  A bitline that never reaches its level now puts
+the threshold at the top of the grid, so it gives no failure, and every
+probability is limited to one.
+
+25. Model's macro run without the macro
+---------------------------------------
+
+The first ``model`` run at tt stopped because ngspice could not find
+``spice/lavregbank.spice``.  The model's decks run in folders of their own,
+and ``benches/macro_pins.inc`` includes the macro by a path from the
+project's root.  The model's ``.spiceinit`` now adds the root to ngspice's
+source path.
+
+26. Tap-select fault moved the model's error by too little
+----------------------------------------------------------
+
+With the tap select swapped in a patched copy, the model's access error at
+tt was about 8 %, under the 10 % that ``model_access`` allows, because the
+model took the trip-to-LCLK delay from the SPEED=1 read, which under the
+fault already carried the long group's slower edge.  This figure is an
+estimate from the SPEED=1 and SPEED=0 figures, since the old code was not
+run on the patched copy.  Every piece of a tap's replica path (its
+wordline and its trip-to-LCLK) now comes from the read that raised that
+tap's wordline by name, as the design intends, and the patched copy gives
+10.4 % at tt and 14.3 % at ss_cold.
+
+27. Input constraints on the outputs
+------------------------------------
+
+In the first flow run of ``lvr_ctrl`` the port patterns ``ra*``, ``wa*``
+and ``wd*`` also matched the outputs ``ra_q``, ``wa_q`` and ``wd_q``, so
+OpenSTA set input delays on outputs (STA-0440) and timed them wrongly.  The
+input buses are now named ``ra[*]``, ``wa[*]`` and ``wd[*]``, and
+``flow/timing.tcl`` fails on any warning of ``check_setup``.
+
+28. No single clock leaf for the enables
+----------------------------------------
+
+In the first routed flow ``re_q`` and ``we_q`` sat on different clock
+leaves, so no one leaf could clock ``lvr_timing``, and
+``scripts/routed_netlist.py`` refused to write the netlist.
+``flow/pins.tcl`` now keeps their pins side by side on the top edge, and
+both registers share one leaf.
+
+29. Port buffers in the routed block
+------------------------------------
+
+With the routed ``lvr_ctrl`` in the macro, the power run at tt
+(``signoff sim`` of power, extracted core) gave 0.525 mW, because the stock
+flow had added 55 port buffers that switch with the data.  The block's
+ports are inner nets of the macro, a short way from the pin drivers, the
+decoders and the write drivers, so the flow now leaves them unbuffered
+(``DONT_BUFFER_PORTS``), which gave 0.485 mW.
+
+30. Power over its limit with the routed clock tree
+---------------------------------------------------
+
+Until the routed ``lvr_ctrl`` came in, the 27 clock pins of the input
+registers hung on the CLK pin, and the bench's CLK driver, which runs from
+its own supply, charged them.  The routed block has a clock tree of five
+buffers with about 60 fF of wire inside the macro, so the power run at tt
+(``signoff sim`` of power, extracted core, worst data) rose from 0.395 mW to
+0.525 mW.  A copy of the macro with a zero-volt source in each block's
+supply (a working copy, not kept) split the 0.435 mW of the second attempt
+below as follows: input registers and their clock tree 0.152, write
+drivers 0.085, ``lvr_timing`` 0.052, precharge row 0.043, decoders 0.039,
+output stages on VDD 0.030, output registers 0.015, replica 0.013 and the
+array 0.006.  One sg13g2_dfrbpq_1 alone at tt, 100 MHz, took 1.97 uW with
+its D input still and 5.0 uW with D toggling every cycle (a deck run by
+hand, not kept), so the 27 registers take about 0.12 mW with worst data
+before their clock tree.  One write driver with 20 fF on each line took
+3.95 uW, against 2.88 uW for charging one line each cycle.
+
+Three attempts were made.
+
+- The port buffers were left out (entry 29): 0.525 to 0.485 mW.
+- The input hold was set at 0.5 ns after CLK at the pins in the use
+  contract, which the benches already keep, so the flow added no hold
+  buffers: 0.435 mW (0.367 mW with random traffic).
+- The clock tree was built from sg13g2_buf_1 without the dummy load.  The
+  longer insertion delay broke the 0.5 ns input hold at the fast corner, and
+  the flow added 27 hold buffers again, so the power run was not made.
+
+The clock network alone costs about 0.036 mW, nearly all of the 0.04 mW
+that the first cut had left below the limit.  Meeting the row needs fewer
+or cheaper input registers than the kit's flip-flop gives, or less write
+bitline capacitance, which is a change of the architecture and was not made
+in this step.  The row stands unmet in ``signoff/pending`` with 0.435 mW.

@@ -4,7 +4,7 @@
 
 set period         10.0
 set input_max      3.0
-set input_min      0.2
+set input_min      0.5
 set output_max     8.5
 set output_min     0.0
 set output_load    0.020
@@ -18,8 +18,9 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 # ============================================================================
 # Ports
 # ============================================================================
-# The inputs come from the sequencer's registers on the same clock, and the
-# earliest change is 0.2 ns after CLK at the macro's pins.
+# The inputs come from the sequencer's registers on the same clock.  The use
+# contract holds them 0.5 ns after CLK at the macro's pins, which covers the
+# clock tree's insertion delay, so the flow adds no hold buffers.
 set data_inputs [get_ports {re we ra[*] wa[*] wd[*] speed}]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X $data_inputs
 set_input_delay -clock clk -max $input_max $data_inputs

@@ -298,7 +298,7 @@ def timing_deck(context, netlist):
     first = 0.5
     second = first + period
     stop = second + 4.5
-    change = 0.3
+    change = 0.5
     edge = 0.05
     clock = " ".join(f"{t:.4g}n {level}" for t, level in (
         (0, 0), (first, 0), (first + edge, v), (first + period / 2, v), (first + period / 2 + edge, 0),
@@ -352,8 +352,8 @@ XBCLAMP clamp s_iso   vdrv 0 sg13g2_buf_2
 
 * read port
 XCTRL   clk pwrok {ctrl_inputs}
-+ {ctrl_outputs} vddp 0 lvr_ctrl
-XTIMING clk re_q we_q tap pwrok rden wren pre_n lclk vddp 0 lvr_timing
++ {ctrl_outputs} clk_leaf vddp 0 lvr_ctrl
+XTIMING clk_leaf re_q we_q tap pwrok rden wren pre_n lclk vddp 0 lvr_timing
 XREPLICA rden speed_q rrbl rrwl_short rrwl_long tap vddp 0 lvr_replica
 XRDEC   ra_q3 ra_q2 ra_q1 ra_q0 rden clamp {rows} vddp vdd 0 lvr_decoder
 XCORE   {core} lvr_core

@@ -87,11 +87,12 @@ The sequencer must keep to these rules:
   the edge that the release rule above allows.
 - A read and a write in the same cycle target different rows.
 - SPEED changes only in an idle cycle.
-- Inputs change after the rising CLK edge, as from registers on the same
-  clock. The benches change every input 0.3 ns or more after the CLK source
-  edge, which is about 0.2 ns after CLK at the macro's pins at ss_cold. The
-  hold requirement of the input registers is not characterised yet; it comes
-  with the flow step.
+- Inputs change between 0.5 ns and 3.0 ns after the rising CLK edge at the
+  pins, as from registers on the same clock.  The 0.5 ns hold covers the
+  input registers' clock tree (about 0.2 ns at tt), and the flow times both
+  bounds at its slow and fast corners.  The benches change their inputs
+  0.5 ns after the edge, other than RE and WE rising with SLEEP's fall,
+  while PWROK still holds their registers in reset.
 
 ## 3 Results
 
