@@ -284,6 +284,24 @@ def bits(word):
     return [word >> bit & 1 for bit in range(COLUMNS)]
 
 
+def array_preloads():
+    """Core .ic lines: the farrow word in row 15, its inverse in row 0, leaking rows between."""
+    contents = {row: measure.LEAK_WORD for row in range(1, ROWS - 1)}
+    contents[0] = WORD ^ measure.ONES
+    contents[ROWS - 1] = WORD
+    return [line.replace("xdut.", "") for line in preload.ic_lines(contents)]
+
+
+def read_port_nodes():
+    """Read wordlines, and the core's nodes with the write port tied off."""
+    rows = " ".join(f"rwl{row}" for row in range(ROWS))
+    core = ("vdd vddp 0 " + " ".join(f"rbl{c}" for c in range(COLUMNS)) + " "
+            + " ".join("0" for _ in range(2 * COLUMNS)) + " "
+            + " ".join(f"so{c}" for c in range(COLUMNS)) + " " + rows + " "
+            + " ".join("0" for _ in range(ROWS)) + " rrwl_short rrwl_long rrbl pre_n")
+    return rows, core
+
+
 def timing_deck(context, netlist):
     """Two reads of the extracted core: row 0 at SPEED=0, then row 15 at SPEED=1.
 
@@ -305,16 +323,8 @@ def timing_deck(context, netlist):
         (second, 0), (second + edge, v), (second + period / 2, v), (second + period / 2 + edge, 0)))
     step = f"pwl(0 0 {first + change:.4g}n 0 {first + change + edge:.4g}n {v})"
 
-    contents = {row: measure.LEAK_WORD for row in range(1, ROWS - 1)}
-    contents[0] = WORD ^ measure.ONES
-    contents[ROWS - 1] = WORD
-    preloads = [line.replace("xdut.", "") for line in preload.ic_lines(contents)]
-
-    rows = " ".join(f"rwl{row}" for row in range(ROWS))
-    core = ("vdd vddp 0 " + " ".join(f"rbl{c}" for c in range(COLUMNS)) + " "
-            + " ".join("0" for _ in range(2 * COLUMNS)) + " "
-            + " ".join(f"so{c}" for c in range(COLUMNS)) + " " + rows + " "
-            + " ".join("0" for _ in range(ROWS)) + " rrwl_short rrwl_long rrbl pre_n")
+    preloads = array_preloads()
+    rows, core = read_port_nodes()
     readouts = "\n".join(f"XRO{c} so{c} lclk iso rd{c} vddp vdd 0 lvr_readout\n"
                          f"XLRD{c} l_rd{c} rd{c} vdrv 0 sg13g2_buf_2\n"
                          f"CRD{c} rd{c} 0 10f" for c in range(COLUMNS))
@@ -459,15 +469,8 @@ def read_deck(context, netlist, setting):
     v = context.vdd
     first = 0.3
     row = ROWS - 1 if setting else 0
-    contents = {r: measure.LEAK_WORD for r in range(1, ROWS - 1)}
-    contents[0] = WORD ^ measure.ONES
-    contents[ROWS - 1] = WORD
-    preloads = [line.replace("xdut.", "") for line in preload.ic_lines(contents)]
-    rows = " ".join(f"rwl{r}" for r in range(ROWS))
-    core = ("vdd vddp 0 " + " ".join(f"rbl{c}" for c in range(COLUMNS)) + " "
-            + " ".join("0" for _ in range(2 * COLUMNS)) + " "
-            + " ".join(f"so{c}" for c in range(COLUMNS)) + " " + rows + " "
-            + " ".join("0" for _ in range(ROWS)) + " rrwl_short rrwl_long rrbl pre_n")
+    preloads = array_preloads()
+    rows, core = read_port_nodes()
     readouts = "\n".join(f"XRO{c} so{c} lclk iso rd{c} vddp vdd 0 lvr_readout" for c in range(COLUMNS))
     saves = ["clk", f"rwl{row}", "rrwl_short", "rrwl_long", "rrbl", "tap", "lclk",
              f"rbl{COLUMN}", f"xro{COLUMN}.mb"]

@@ -8,15 +8,13 @@ import re
 import sys
 from pathlib import Path
 
-SUPPLY_PINS = ("VDD", "VSS")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from netlist_logic import SUPPLY_PINS, NetlistError, read_kit_pins, wrap  # noqa: E402
+
 LEAF_PORT = "CLK_LEAF"
-LINE_WIDTH = 100
 # the extracted total and the sum of its pieces may differ by rounding only
 CAP_SUM_TOLERANCE = 0.01
-
-
-class NetlistError(Exception):
-    pass
 
 
 def read_file(path, what):
@@ -38,19 +36,8 @@ def logical_lines(text):
 
 
 # ----------------------------------------------------------------------------
-# kit cells and the reference port order
+# reference port order
 # ----------------------------------------------------------------------------
-
-def read_kit_pins(path):
-    pins = {}
-    for line in logical_lines(read_file(path, "kit SPICE library")):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt":
-            pins[fields[1]] = [field for field in fields[2:] if "=" not in field]
-    if not pins:
-        raise NetlistError(f"no .subckt found in {path}")
-    return pins
-
 
 def read_port_order(path, top):
     """Ports of the gate-level subcircuit that the routed one replaces."""
@@ -362,16 +349,6 @@ def convert(ports, instances, capacitance, kit_pins, reference_ports, registers)
 
     subckt_ports = reference_ports + [LEAF_PORT] + list(SUPPLY_PINS)
     return subckt_ports, lines, loads, leaf
-
-
-def wrap(words, first_prefix=""):
-    lines = [first_prefix + words[0]]
-    for word in words[1:]:
-        if len(lines[-1]) + 1 + len(word) > LINE_WIDTH:
-            lines.append("+ " + word)
-        else:
-            lines[-1] += " " + word
-    return lines
 
 
 def render(top, subckt_ports, lines, loads, leaf, sources):
