@@ -377,8 +377,9 @@ current mismatch, the leakage of the 15 unselected cells, the keeper, the
 trip mismatch of sense and detector and the wordline skew, each from block
 simulations at the corner, and takes the probability by numerical
 integration over these normal variables.  The following table gives the
-probability per bit read at 1.08 V, with the margin in sigma (failprob
-bench, run A, model).
+probability per bit read at 1.08 V, with each corner's process and
+temperature, and the margin in sigma (failprob bench, run A, model).  A
+16-bit word fails at most 16 times as often.
 
 .. list-table::
    :header-rows: 1
@@ -404,6 +405,11 @@ bench, run A, model).
      - 6.6e-68 (17.4 sigma)
 
 The specification's stretch row asks for less than 1e-6 at both settings.
+The model's discharge of the long replica group is 12 to 58 ps slower than
+its block simulation, probably from charge sharing in the 14-device stacks
+that the DC curves miss.  That makes the SPEED=0 sampling edge late in the
+model, so the SPEED=0 figures are optimistic.  The SPEED=1 figures and the
+access time do not use the long group.
 The curve against supply at ss_cold is drawn below (the worst corner), from
 the failprob run at 1.08, 1.20 and 1.32 V.
 
@@ -455,6 +461,11 @@ run A caught each of them.
      - ``we_q`` loses its asynchronous reset in ``lvr_ctrl``
      - ``logic_reset``
 
+The swapped tap select moved the model's access error to 13.5 % at
+ss_cold and 10.1 % at sf_hot, past the 10 % limit, and to 9.6 % at tt and
+8.1 % at ff_hot, within it, so the fault is caught at two of the five
+corners.
+
 The self-checking logic bench around ``rtl/lvr_ctrl.sv`` and the
 behavioural model of the macro found 0 mismatches in directed and
 6,000 random cycles, and the reset test in Icarus found
@@ -479,7 +490,9 @@ best figures.
   sense and register delay.  Three attempts are recorded in
   ``doc/failures.rst`` (entry 19).
 
-The periphery is simulated as schematic with estimated wire loads, since
+The whole sign-off run takes about 60 minutes on eight cores, twice the
+specification's aim of 30 minutes.  The periphery is simulated as schematic
+with estimated wire loads, since
 only the core and ``lvr_ctrl`` are drawn, and the crossing corners of
 ``doc/corners.rst`` were recorded before the write drivers were halved and
 before the routed ``lvr_ctrl`` came in.
