@@ -462,10 +462,9 @@ run A caught each of them.
      - ``logic_reset``
 
 The swapped tap select moved the model's access error to 13.5 % at
-ss_cold and 10.1 % at sf_hot, past the 10 % limit, and to 9.98 % at fs_hot,
-9.6 % at tt and
-8.1 % at ff_hot, within it, so the fault is caught at two of the five
-corners.
+ss_cold and 10.1 % at sf_hot, past the 10 % limit, and to 9.98 % at
+fs_hot, 9.6 % at tt and 8.1 % at ff_hot, within it, so the fault is
+caught at two of the five corners.
 
 The self-checking logic bench around ``rtl/lvr_ctrl.sv`` and the
 behavioural model of the macro found 0 mismatches in directed and
