@@ -180,8 +180,10 @@ faults of the macro and 1 minute for the core, about 60 minutes in all.
 That is twice the specification's aim of 30 minutes.  The two halves of
 the checkerboard (about 14 minutes each) and the power run (about 20
 minutes, 201 ns of the whole macro) set the rows' wall time, and the
-tap-select fault reruns the model bench at all five corners.  `.ci/run`
-prints its own wall time at the end.
+tap-select fault reruns the model bench at all five corners.  `.ci/run` on
+a clean clone of commit 9b38d4a with an empty HOME took 3681 s (61
+minutes), ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro,
+and gave the same figures as run A.
 
 One farrow run of the macro with the extracted core takes about 5 CPU
 minutes at tt, one model run about 6 CPU minutes (3.3 of them for its
