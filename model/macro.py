@@ -31,9 +31,8 @@ def deck(header, netlist, vdd):
     edge = 0.05
     word = measure.FARROW_WORD
 
-    def step(start, stop, high_first):
-        a, b = (vdd, 0) if high_first else (0, vdd)
-        return f"pwl(0 {a} {start:.4g}n {a} {start + edge:.4g}n {b})"
+    def fall(start):
+        return f"pwl(0 {vdd} {start:.4g}n {vdd} {start + edge:.4g}n 0)"
 
     address = f"pwl(0 0 {tc:.4g}n 0 {tc + edge:.4g}n {vdd})"
     write_address = f"pwl(0 {vdd} {tc:.4g}n {vdd} {tc + edge:.4g}n 0)"
@@ -49,8 +48,8 @@ def deck(header, netlist, vdd):
         f"VCLK   s_clk   0 pulse(0 {vdd} {t0}n {edge}n {edge}n {tper / 2 - edge:.4g}n {tper}n)",
         "VSLEEP s_sleep 0 0",
         f"VSPEED s_speed 0 {vdd}",
-        f"VRE    s_re    0 {step(tc + tper, None, True)}",
-        f"VWE    s_we    0 {step(tc, None, True)}",
+        f"VRE    s_re    0 {fall(tc + tper)}",
+        f"VWE    s_we    0 {fall(tc)}",
     ]
     for bit in range(4):
         lines.append(f"VRA{bit}   s_ra{bit}   0 {address}")
