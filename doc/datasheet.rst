@@ -429,7 +429,7 @@ and the precharge row) measures 62.32 by 50.03 um, 3,118 um^2, and passes
 the kit's DRC decks and LVS against its schematic (``signoff run
 signoff/core.toml``, run A).  The bitcell measures 3.02 by 2.61 um,
 7.88 um^2.  The routed ``lvr_ctrl`` has 1,555 um^2 of cells in a core of
-3,456 um^2.  The rest of the periphery is not drawn.
+3,456 um^2 (the flow of run A).  The rest of the periphery is not drawn.
 
 .. image:: plots/lvr_core.png
    :width: 70%

@@ -378,3 +378,13 @@ that the first cut had left below the limit.  Meeting the row needs fewer
 or cheaper input registers than the kit's flip-flop gives, or less write
 bitline capacitance, which is a change of the architecture and was not made
 in this step.  The row stands unmet in ``signoff/pending`` with 0.435 mW.
+
+31. Tighter floorplan refused by the power grid
+-----------------------------------------------
+
+To shorten the clock and data wires of ``lvr_ctrl`` the flow was run with a
+core utilisation of 65 %, then 45 % and 40 % (``make routed``, working
+copy).  Each stopped at the power grid (PDN-0185): the stock grid's
+TopMetal straps need more width than the smaller core had (44.6 and 52.9 um
+against 53.6 um).  The utilisation stays at 35 %, and the wire capacitance
+of the routed block is what the power figure of entry 30 carries.
