@@ -5,5 +5,5 @@
 * latch set and the enables and window latches cleared, the state that a
 * wake leaves, so the run starts with VDDP up and no access pending.
 .ic v(xdut.xheader.pwrok_q)=1.08 v(xdut.xheader.pwrok_qb)=0
-.ic v(xdut.re_q)=0 v(xdut.we_q)=0
-.ic v(xdut.xtiming.rwin)=0 v(xdut.xtiming.preoff)=0
+.ic v(xdut.re_l)=0 v(xdut.we_l)=0
+.ic v(xdut.rden)=0 v(xdut.wpulse)=0 v(xdut.xtiming.preoff)=0

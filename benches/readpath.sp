@@ -26,7 +26,7 @@ VDD     vdd      0 {vdd}
 VDDP    vddp     0 {vdd}
 VDRV    vdrv     0 {vdd}
 
-VCLK    s_clk    0 pwl(0 0 {t0} 0 {t0+tedge} {vdd})
+VCKE    s_cke    0 pwl(0 0 {t0} 0 {t0+tedge} {vdd})
 VRE     s_re     0 {vdd}
 VWE     s_we     0 0
 VPWROK  s_pwrok  0 {vdd}
@@ -36,12 +36,13 @@ VCLAMP  s_clamp  0 0
 VISO    s_iso    0 0
 VSEARCH search_flag 0 {search}
 
-* registered inputs and predecoded address of row 15, as the macro has them
-XBCLK   clk      s_clk    vdrv 0 sg13g2_buf_2
-XBRE    re_q     s_re     vdrv 0 sg13g2_buf_2
-XBWE    we_q     s_we     vdrv 0 sg13g2_buf_2
+* window edge, latched enables and predecoded address of row 15, as the
+* macro has them
+XBCKE   cke      s_cke    vdrv 0 sg13g2_buf_2
+XBRE    re_l     s_re     vdrv 0 sg13g2_buf_2
+XBWE    we_l     s_we     vdrv 0 sg13g2_buf_2
 XBPWROK pwrok    s_pwrok  vdrv 0 sg13g2_buf_2
-XBSPEED speed_q  s_speed  vdrv 0 sg13g2_buf_2
+XBSPEED speed_l  s_speed  vdrv 0 sg13g2_buf_2
 XBPL    pl       s_addr   vdrv 0 sg13g2_buf_2
 XBPH    ph       s_addr   vdrv 0 sg13g2_buf_2
 XBCLAMP clamp    s_clamp  vdrv 0 sg13g2_buf_2
@@ -50,8 +51,15 @@ XBISO   iso      s_iso    vdrv 0 sg13g2_buf_2
 * ============================================================================
 * Timing, replica and far-row decoder
 * ============================================================================
-XTIMING clk re_q we_q tap pwrok rden wren pre_n lclk vddp 0 lvr_timing
-XREPLICA rden speed_q rrbl rrwl_short rrwl_long tap vddp 0 lvr_replica
+XTIMING cke re_l we_l tap pwrok rden_t wpulse pre_n_t lclk_t vddp 0 lvr_timing
+XREPLICA rden speed_l rrbl rrwl_short rrwl_long tap vddp 0 lvr_replica
+
+* RDEN runs about 30 um on Metal3 to the two enable inverters.
+XRRDEN1 rden_t   rden_1   Rparasitic R=6.6
+XRRDEN2 rden_1   rden     Rparasitic R=6.6
+XCRDEN0 rden_t   0        cparasitic c=1.5f
+XCRDEN1 rden_1   0        cparasitic c=3.0f
+XCRDEN2 rden     0        cparasitic c=1.5f
 
 * enable path of the read decoder, with the enable inputs of the other 15 rows
 XEN     enb      rden     vddp 0 sg13g2_inv_2
@@ -60,9 +68,21 @@ XENLN   0        enx      0    0    sg13_lv_nmos w=9.00u l=0.13u ng=15
 XENLP   vddp     enx      vddp vddp sg13_lv_pmos w=6.00u l=0.13u ng=15
 XROW    pl ph enx clamp rwl vddp 0 lvr_decoder_row
 
+* write decoder's enable input on WPULSE, idle here
+XWEN    wenb     wpulse   vddp 0 sg13g2_inv_2
+
 * the header's input on the replica bitline
 XRRBLN  0        rrbl     0    0    sg13_lv_nmos w=0.30u l=0.13u ng=1
 XRRBLP  vddp     rrbl     vddp vddp sg13_lv_pmos w=0.60u l=0.13u ng=1
+
+* PRE_N runs the 17 columns of the precharge row (61 um of Metal3), with the
+* gates of the 14 precharge cells that the slice leaves out at its middle.
+XRPRE1  pre_n_t  pre_n_1  Rparasitic R=13.4
+XRPRE2  pre_n_1  pre_n    Rparasitic R=13.4
+XCPRE0  pre_n_t  0        cparasitic c=3.0f
+XCPRE1  pre_n_1  0        cparasitic c=6.1f
+XCPRE2  pre_n    0        cparasitic c=3.0f
+XPREP   vddp     pre_n_1  vddp vddp sg13_lv_pmos w=14.00u l=0.13u ng=14
 
 * ============================================================================
 * Slice of the core
@@ -72,11 +92,19 @@ XSLICE vdd vddp 0 rwl rrwl_short rrwl_long rrbl pre_n rbl_read rbl_held so_read 
 * ============================================================================
 * Output registers
 * ============================================================================
-XRDREAD so_read lclk iso rd_read vddp vdd 0 lvr_readout
-XRDHELD so_held lclk iso rd_held vddp vdd 0 lvr_readout
-* LCLK gates of the other 14 registers
-XLCLKN  0    lclk 0    0    sg13_lv_nmos w=10.50u l=0.13u ng=14
-XLCLKP  vddp lclk vddp vddp sg13_lv_pmos w=11.90u l=0.13u ng=14
+* LCLK runs the 16 columns of the register row (58 um of Metal3).  The far
+* column's two registers sit at its end and the other 14 registers' clock
+* gates at its middle.
+XRLCLK1 lclk_t   lclk_1   Rparasitic R=12.7
+XRLCLK2 lclk_1   lclk     Rparasitic R=12.7
+XCLCLK0 lclk_t   0        cparasitic c=2.9f
+XCLCLK1 lclk_1   0        cparasitic c=5.8f
+XCLCLK2 lclk     0        cparasitic c=2.9f
+XLCLKN  0    lclk_1 0    0    sg13_lv_nmos w=17.50u l=0.13u ng=14
+XLCLKP  vddp lclk_1 vddp vddp sg13_lv_pmos w=9.10u l=0.13u ng=14
+
+XRDREAD so_read lclk iso pwrok rd_read vddp vdd 0 lvr_readout
+XRDHELD so_held lclk iso pwrok rd_held vddp vdd 0 lvr_readout
 
 XLREAD  ld_read  rd_read  vdd  0 sg13g2_buf_2
 XLHELD  ld_held  rd_held  vdd  0 sg13g2_buf_2
@@ -105,7 +133,7 @@ XINOM   0 vddp 0 i_nom  vddp vdd 0 readpath_cell read_offset=0
 * selected row and 0 elsewhere, the held column the opposite (the slice
 * wires the unselected rows), so 15 read stacks leak onto the held bitline.
 * Each register holds the opposite of what it is about to read.
-.ic v(xtiming.rwin)=0 v(xtiming.preoff)=0
+.ic v(rden_t)=0 v(xtiming.preoff)=0 v(wpulse)=0
 .ic v(xslice.xread_r15.q)={vdd} v(xslice.xread_r15.qb)=0
 .ic v(xslice.xheld_r15.q)=0     v(xslice.xheld_r15.qb)={vdd}
 .ic v(xiweak.q)={vdd} v(xiweak.qb)=0 v(xinom.q)={vdd} v(xinom.qb)=0
@@ -115,7 +143,7 @@ XINOM   0 vddp 0 i_nom  vddp vdd 0 readpath_cell read_offset=0
 * Run and figures
 * ============================================================================
 .tran 5p {tstop} 0 20p
-.save v(clk) v(lclk) v(tap) v(pre_n) v(rbl_read) v(rbl_held) v(rrbl) v(speed_q)
+.save v(cke) v(rden) v(rden_t) v(lclk) v(lclk_t) v(tap) v(pre_n) v(rbl_read) v(rbl_held) v(rrbl) v(speed_l)
 + v(xslice.rwl_8) v(xslice.rrwl_short_8) v(xslice.rrwl_long_8)
 + v(so_read) v(so_held) v(rd_read) v(rd_held) v(trip) v(vddp) v(search_flag) i(viweak) i(vinom)
 
@@ -128,13 +156,17 @@ meas tran t_lclk_fall when v(lclk)=$&half fall=1
 meas tran t_pre   when v(pre_n)=$&half fall=1
 meas tran v_read  find v(rbl_read) at=$&t_close
 meas tran t_row   when v(xslice.rwl_8)=$&half rise=1
-let short_tap = v(speed_q)[0] gt half
+let short_tap = v(speed_l)[0] gt half
 if short_tap eq 1
   meas tran t_replica when v(xslice.rrwl_short_8)=$&half rise=1
 else
   meas tran t_replica when v(xslice.rrwl_long_8)=$&half rise=1
 end
 meas tran v_held  find v(rbl_held) at=$&t_close
+meas tran t_cke   when v(cke)=$&half rise=1
+meas tran t_rden  when v(rden)=$&half rise=1
+meas tran t_rd_read when v(rd_read)=$&half rise=1
+meas tran t_rd_held when v(rd_held)=$&half fall=1
 let trip = v(trip)[0]
 let read_margin_mv    = (trip - v_read)*1000
 let held_margin_mv    = (v_held - trip)*1000
@@ -144,6 +176,11 @@ let close_ns          = (t_close - 0.5e-9)*1e9
 let trip_to_close_ps  = (t_close - t_tap)*1e12
 let pre_after_lclk_ps = (t_pre - t_lclk_fall)*1e12
 let wordline_skew_ps  = (t_replica - t_row)*1e12
+let cke_to_rden_ps    = (t_rden - t_cke)*1e12
+let rden_to_rwl_ps    = (t_row - t_rden)*1e12
+let lclk_to_rd_ps     = (max(t_rd_read, t_rd_held) - t_close)*1e12
+let lclk_width_ps     = (t_lclk_fall - t_close)*1e12
+let cke_to_rd_ns      = (max(t_rd_read, t_rd_held) - t_cke)*1e9
 let last = length(time) - 1
 let reads_ok = (v(rd_read)[last] gt half) + (v(rd_held)[last] lt half)
 let read_high = v(rd_read) gt half
@@ -157,6 +194,11 @@ echo "close_ns = $&close_ns"
 echo "trip_to_close_ps = $&trip_to_close_ps"
 echo "pre_after_lclk_ps = $&pre_after_lclk_ps"
 echo "wordline_skew_ps = $&wordline_skew_ps"
+echo "cke_to_rden_ps = $&cke_to_rden_ps"
+echo "rden_to_rwl_ps = $&rden_to_rwl_ps"
+echo "lclk_to_rd_ps = $&lclk_to_rd_ps"
+echo "lclk_width_ps = $&lclk_width_ps"
+echo "cke_to_rd_ns = $&cke_to_rd_ns"
 echo "reads_ok = $&reads_ok"
 echo "rd_changes = $&rd_changes"
 

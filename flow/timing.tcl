@@ -26,9 +26,27 @@ set_propagated_clock [all_clocks]
 # unconstrained or unclocked endpoints would hide a path
 check_setup -verbose
 
-report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3
-report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3
+report_checks -path_delay max -group_path_count 10 -format full_clock_expanded -digits 3
+report_checks -path_delay min -group_path_count 10 -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
-puts "setup_slack_${corner}_ns = [format %.3f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
+# worst setup slack
+# A latch that an input reaches while it is open reports zero slack at D and
+# passes its arrival on through Q, so such a check counts only if it fails.
+set setup_slack ""
+foreach path_end [find_timing_paths -path_delay max -group_path_count 1000 -endpoint_path_count 1] {
+  set slack [get_property $path_end slack]
+  if {[$path_end is_latch_check] && $slack >= 0.0} {
+    continue
+  }
+  if {$setup_slack eq "" || $slack < $setup_slack} {
+    set setup_slack $slack
+  }
+}
+if {$setup_slack eq ""} {
+  puts "error: no setup check ends outside a latch"
+  exit 1
+}
+
+puts "setup_slack_${corner}_ns = [format %.3f $setup_slack]"
 puts "hold_slack_${corner}_ns = [format %.3f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"

@@ -5,7 +5,7 @@
 FLOW_WORK    := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/lvr_ctrl/base
 FLOW_SOURCES := rtl/lvr_ctrl.sv flow/config.mk flow/constraint.sdc flow/make_tracks.tcl \
-                flow/fastroute.tcl flow/pins.tcl flow/run.sh
+                flow/fastroute.tcl flow/pins.tcl flow/pdn.tcl flow/no_clock_tree.tcl flow/run.sh
 
 .PHONY: flow routed
 flow: $(FLOW_RESULTS)/6_final.odb
@@ -17,7 +17,7 @@ $(FLOW_RESULTS)/6_final.odb: $(FLOW_SOURCES)
 	bash flow/run.sh > $(FLOW_WORK).log 2>&1 || { tail -40 $(FLOW_WORK).log >&2; exit 1; }
 	@test -f $@
 
-# The transistor benches take the routed block, with CLK_LEAF for lvr_timing.
+# The transistor benches take the routed block with its wire capacitance.
 $(FLOW_WORK)/lvr_ctrl_routed.spice: $(FLOW_RESULTS)/6_final.odb $(LOGIC_DIR)/lvr_ctrl.spice scripts/routed_netlist.py
 	$(PYTHON) scripts/routed_netlist.py --verilog $(FLOW_RESULTS)/6_final.v --spef $(FLOW_RESULTS)/6_final.spef \
-	  --kit-spice $(KIT_CELLS) --ports-from $(LOGIC_DIR)/lvr_ctrl.spice --top lvr_ctrl --leaf-of re_q we_q --out $@
+	  --kit-spice $(KIT_CELLS) --ports-from $(LOGIC_DIR)/lvr_ctrl.spice --top lvr_ctrl --out $@

@@ -81,7 +81,8 @@ XDT_N3  detect       enable_b     VSS       VSS sg13_lv_nmos w=0.30u l=0.13u
 XDB_P   detect_bad   detect       VDD       VDD sg13_lv_pmos w=0.60u l=0.13u
 XDB_N   detect_bad   detect       VSS       VSS sg13_lv_nmos w=0.30u l=0.13u
 XRB_P   rrbl_bad     RRBL         VDD       VDD sg13_lv_pmos w=0.60u l=0.13u
-XRB_N   rrbl_bad     RRBL         VSS       VSS sg13_lv_nmos w=0.30u l=0.13u
+XRB_N   rrbl_bad     RRBL         rrbl_n    VSS sg13_lv_nmos w=0.30u l=0.13u
+XRB_S   rrbl_n       sleep_b      VSS       VSS sg13_lv_nmos w=0.30u l=0.13u $ off while asleep, when RRBL floats with VDDP near the NMOS threshold
 
 * set, NOR4
 XSE_P1  set_1        sleep_int    VDD       VDD sg13_lv_pmos w=1.20u l=0.13u

@@ -50,32 +50,37 @@ module lavregbank_model #(
   assign READY = pwrok;
 
   // ==========================================================================
-  // Input registers
+  // Input latches
   // ==========================================================================
-  // The synthesised RTL itself, with PWROK on its reset as in the macro.
-  logic        re_q;
-  logic        we_q;
-  logic [3:0]  ra_q;
-  logic [3:0]  wa_q;
-  logic [15:0] wd_q;
-  logic        speed_q;
+  // Every input latch is transparent while CLK is low and holds while it is
+  // high. The enables and SPEED go through the synthesised RTL itself, with
+  // PWROK on its reset as in the macro.
+  logic        re_l;
+  logic        we_l;
+  logic        speed_l;
+  logic [3:0]  ra_l;
+  logic [3:0]  wa_l;
+  logic [15:0] wd_l;
 
   lvr_ctrl ctrl (
     .clk     (CLK),
     .rst_n   (pwrok),
     .re      (RE),
     .we      (WE),
-    .ra      (RA),
-    .wa      (WA),
-    .wd      (WD),
     .speed   (SPEED),
-    .re_q    (re_q),
-    .we_q    (we_q),
-    .ra_q    (ra_q),
-    .wa_q    (wa_q),
-    .wd_q    (wd_q),
-    .speed_q (speed_q)
+    .re_l    (re_l),
+    .we_l    (we_l),
+    .speed_l (speed_l)
   );
+
+  // address and data latches, without reset
+  always_latch begin
+    if (!CLK) begin
+      ra_l <= RA;
+      wa_l <= WA;
+      wd_l <= WD;
+    end
+  end
 
   // ==========================================================================
   // Array and output register
@@ -90,14 +95,14 @@ module lavregbank_model #(
 
   always @(posedge window) begin
     if (pwrok === 1'b1) begin
-      if (we_q) array[wa_q] <= wd_q;
+      if (we_l) array[wa_l] <= wd_l;
 
       // Same-row read and write in one cycle is outside the use contract.
-      if (re_q) begin
-        if (speed_q)
-          rd_latch <= #(T_ACCESS1 - T_WINDOW) (we_q && wa_q == ra_q) ? 16'bx : array[ra_q];
+      if (re_l) begin
+        if (speed_l)
+          rd_latch <= #(T_ACCESS1 - T_WINDOW) (we_l && wa_l == ra_l) ? 16'bx : array[ra_l];
         else
-          rd_latch <= #(T_ACCESS0 - T_WINDOW) (we_q && wa_q == ra_q) ? 16'bx : array[ra_q];
+          rd_latch <= #(T_ACCESS0 - T_WINDOW) (we_l && wa_l == ra_l) ? 16'bx : array[ra_l];
       end
     end
   end

@@ -10,9 +10,8 @@ module lavregbank_tb;
   localparam int    RANDOM_CYCLES = 6000;
   localparam real   PERIOD_FAST   = 10.0;  // SPEED=1, 100 MHz
   localparam real   PERIOD_SLOW   = 20.0;  // SPEED=0, 50 MHz
-  localparam real   INPUT_DELAY   = 0.5;   // inputs change after the edge, as from registers
-  localparam real   CHECK_DELAY   = 0.25;  // registers checked between the edge and the next input change
-  localparam real   DRIVE_WAIT    = INPUT_DELAY - CHECK_DELAY;
+  localparam real   INPUT_HOLD    = 0.09;  // t_H at the fast library, the shortest
+  localparam real   LATCH_CHECK   = 1.0;   // latches checked after the inputs change, CLK still high
   localparam int    REPORT_LIMIT  = 20;
 
   // ==========================================================================
@@ -43,7 +42,7 @@ module lavregbank_tb;
   );
 
   // ==========================================================================
-  // Scoreboard and expected registers
+  // Scoreboard and expected latches
   // ==========================================================================
   logic [15:0] scoreboard [16];
   logic [15:0] rd_expected;
@@ -73,26 +72,24 @@ module lavregbank_tb;
   // ==========================================================================
   // One clock cycle
   // ==========================================================================
-  // Each cycle starts CHECK_DELAY after a rising edge. It drives the next
-  // inputs, checks RD just before the following edge, raises CLK and checks
-  // the registers.
+  // Each cycle starts at a rising edge and changes the inputs INPUT_HOLD
+  // later. The latches must still hold the edge's values at LATCH_CHECK.
+  // CLK then falls, and just before the next edge RD is checked and the
+  // latches must follow the new inputs.
   task automatic cycle(input logic re, input logic [3:0] ra, input logic we, input logic [3:0] wa,
                        input logic [15:0] wd);
-    #(DRIVE_WAIT);
+    #(INPUT_HOLD);
     RE = re;
     RA = ra;
     WE = we;
     WA = wa;
     WD = wd;
-    #(period / 2 - INPUT_DELAY);
-    CLK = 1'b0;
-    #(period / 2);
-    edge_checks();
+    second_half();
   endtask
 
   // Idle cycle that also applies SPEED and SLEEP.
   task automatic idle(input logic speed, input logic sleep);
-    #(DRIVE_WAIT);
+    #(INPUT_HOLD);
     RE    = 1'b0;
     WE    = 1'b0;
     SPEED = speed;
@@ -101,7 +98,13 @@ module lavregbank_tb;
     RA    = $random(seed);
     WA    = $random(seed);
     WD    = $random(seed);
-    #(period / 2 - INPUT_DELAY);
+    second_half();
+  endtask
+
+  task automatic second_half();
+    #(LATCH_CHECK - INPUT_HOLD);
+    if (cycles > 0) latch_checks("held while CLK is high");
+    #(period / 2 - LATCH_CHECK);
     CLK = 1'b0;
     #(period / 2);
     edge_checks();
@@ -123,7 +126,7 @@ module lavregbank_tb;
     checks++;
     if (READY !== awake) fail($sformatf("READY %b at the edge, expected %b", READY, awake));
 
-    // expected registers, and the scoreboard, at this edge
+    // expected latches, and the scoreboard, at this edge
     re_expected    = awake ? RE : 1'b0;
     we_expected    = awake ? WE : 1'b0;
     ra_expected    = RA;
@@ -142,19 +145,20 @@ module lavregbank_tb;
       scoreboard[WA] = WD;
     end
 
+    // the latches are open and follow the inputs just before the edge
+    latch_checks("open while CLK is low");
+
     CLK = 1'b1;
-    #(CHECK_DELAY);
-    register_checks();
   endtask
 
-  task automatic register_checks();
+  task automatic latch_checks(input string phase);
     checks++;
-    if (dut.re_q !== re_expected)       fail($sformatf("re_q %b, expected %b", dut.re_q, re_expected));
-    if (dut.we_q !== we_expected)       fail($sformatf("we_q %b, expected %b", dut.we_q, we_expected));
-    if (dut.ra_q !== ra_expected)       fail($sformatf("ra_q %h, expected %h", dut.ra_q, ra_expected));
-    if (dut.wa_q !== wa_expected)       fail($sformatf("wa_q %h, expected %h", dut.wa_q, wa_expected));
-    if (dut.wd_q !== wd_expected)       fail($sformatf("wd_q %h, expected %h", dut.wd_q, wd_expected));
-    if (dut.speed_q !== speed_expected) fail($sformatf("speed_q %b, expected %b", dut.speed_q, speed_expected));
+    if (dut.re_l !== re_expected)       fail($sformatf("re_l %b, expected %b, %s", dut.re_l, re_expected, phase));
+    if (dut.we_l !== we_expected)       fail($sformatf("we_l %b, expected %b, %s", dut.we_l, we_expected, phase));
+    if (dut.ra_l !== ra_expected)       fail($sformatf("ra_l %h, expected %h, %s", dut.ra_l, ra_expected, phase));
+    if (dut.wa_l !== wa_expected)       fail($sformatf("wa_l %h, expected %h, %s", dut.wa_l, wa_expected, phase));
+    if (dut.wd_l !== wd_expected)       fail($sformatf("wd_l %h, expected %h, %s", dut.wd_l, wd_expected, phase));
+    if (dut.speed_l !== speed_expected) fail($sformatf("speed_l %b, expected %b, %s", dut.speed_l, speed_expected, phase));
   endtask
 
   // ==========================================================================
@@ -189,14 +193,16 @@ module lavregbank_tb;
   endtask
 
   // SLEEP falls with the first access, one period before the edge that
-  // registers it.
+  // takes it.
   task automatic wake(input logic [3:0] first_row);
-    #(DRIVE_WAIT);
+    #(INPUT_HOLD);
     SLEEP = 1'b0;
     RE    = 1'b1;
     RA    = first_row;
     WE    = 1'b0;
-    #(period / 2 - INPUT_DELAY);
+    #(LATCH_CHECK - INPUT_HOLD);
+    latch_checks("held while CLK is high");
+    #(period / 2 - LATCH_CHECK);
     CLK = 1'b0;
     #(period / 2);
     awake = 1'b1;

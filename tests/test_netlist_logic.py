@@ -19,13 +19,7 @@ import netlist_logic  # noqa: E402
 KIT_CASE = CASES / "logic_kit_cells.spice"
 JSON_CASE = CASES / "logic_small.json"
 
-LVR_CTRL_PORTS = (
-    "clk rst_n re we ra3 ra2 ra1 ra0 wa3 wa2 wa1 wa0 "
-    + " ".join(f"wd{i}" for i in range(15, -1, -1))
-    + " speed re_q we_q ra_q3 ra_q2 ra_q1 ra_q0 wa_q3 wa_q2 wa_q1 wa_q0 "
-    + " ".join(f"wd_q{i}" for i in range(15, -1, -1))
-    + " speed_q VDD VSS"
-)
+LVR_CTRL_PORTS = "clk rst_n re we speed re_l we_l speed_l VDD VSS"
 
 
 def convert(tmp_path, design=None, top="small", kit=KIT_CASE):
@@ -182,12 +176,13 @@ def test_lvr_ctrl_netlist(tmp_path):
     assert subckt_line(text) == ".subckt lvr_ctrl " + LVR_CTRL_PORTS
 
     instances = instance_lines(text)
-    flops = {name: pins for name, pins in instances.items() if pins[-1] == "sg13g2_dfrbpq_1"}
+    latches = {name: pins for name, pins in instances.items() if pins[-1] == "sg13g2_dllrq_1"}
     ties = [pins for pins in instances.values() if pins[-1] == "sg13g2_tiehi"]
-    assert len(flops) == 27 and len(ties) == 1 and len(instances) == 28
+    assert len(latches) == 3 and len(ties) == 1 and len(instances) == 4
     tie_net = ties[0][0]
-    for name, pins in flops.items():
-        q, clk, d, reset = pins[:4]
-        assert clk == "clk" and pins[4:6] == ["VDD", "VSS"]
-        assert d == q.replace("_q", "")
-        assert reset == ("rst_n" if q in ("re_q", "we_q") else tie_net)
+    for name, pins in latches.items():
+        q, d, gate_n, reset = pins[:4]
+        assert gate_n == "clk" and pins[4:6] == ["VDD", "VSS"]
+        assert d == q.replace("_l", "")
+        assert reset == ("rst_n" if q in ("re_l", "we_l") else tie_net)
+    assert sorted(pins[0] for pins in latches.values()) == ["re_l", "speed_l", "we_l"]

@@ -14,8 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import routed_netlist  # noqa: E402
 
 
-def convert(tmp_path, verilog=None, spef="routed_small.spef", leaf_of=("en_q", "q[0]"),
-            ports="routed_small_ports.spice"):
+def convert(tmp_path, verilog=None, spef="routed_small.spef", ports="routed_small_ports.spice"):
     verilog_path = CASES / "routed_small.v"
     if verilog is not None:
         verilog_path = tmp_path / "routed.v"
@@ -24,7 +23,7 @@ def convert(tmp_path, verilog=None, spef="routed_small.spef", leaf_of=("en_q", "
     status = routed_netlist.main([
         "--verilog", str(verilog_path), "--spef", str(CASES / spef),
         "--kit-spice", str(CASES / "routed_kit_cells.spice"), "--ports-from", str(CASES / ports),
-        "--top", "tiny", "--leaf-of", *leaf_of, "--out", str(out),
+        "--top", "tiny", "--out", str(out),
     ])
     return status, out
 
@@ -59,37 +58,27 @@ def small_verilog():
 # conversion
 # ----------------------------------------------------------------------------
 
-def test_reference_port_order_with_leaf_before_supplies(tmp_path):
+def test_reference_port_order_before_supplies(tmp_path):
     status, out = convert(tmp_path)
     assert status == 0
-    assert subckt_line(out.read_text()).split() == \
-        ".subckt tiny clk en d1 d0 en_q q1 q0 CLK_LEAF VDD VSS".split()
+    assert subckt_line(out.read_text()).split() == ".subckt tiny clk en d1 d0 en_q q1 q0 VDD VSS".split()
 
 
-def test_leaf_of_the_named_registers_becomes_the_port(tmp_path):
+def test_pins_by_name_in_kit_order(tmp_path):
     status, out = convert(tmp_path)
     assert status == 0
     cells = instances(out.read_text())
-    assert cells["Xclkbuf_1_0__f_clk"] == ["CLK_LEAF", "clknet_0_clk", "VDD", "VSS", "sg13g2_buf_2"]
-    assert cells["Xclkbuf_1_1__f_clk"][0] == "clknet_1_1__leaf_clk"
-    assert cells["Xen_q__DFF_PN0_"] == ["en_q", "CLK_LEAF", "en", "net1", "VDD", "VSS", "sg13g2_dfrbpq_1"]
-    assert cells["Xq_0___DFF_P_"][1] == "CLK_LEAF"
-    assert cells["Xq_1___DFF_P_"][1] == "clknet_1_1__leaf_clk"
-
-
-def test_other_leaf_chosen_by_other_registers(tmp_path):
-    status, out = convert(tmp_path, leaf_of=("q[1]",))
-    assert status == 0
-    cells = instances(out.read_text())
-    assert cells["Xclkbuf_1_1__f_clk"][0] == "CLK_LEAF"
-    assert cells["Xclkbuf_1_0__f_clk"][0] == "clknet_1_0__leaf_clk"
+    assert cells["Xclkbuf_1_0__f_clk"] == ["clknet_1_0__leaf_clk", "clknet_0_clk", "VDD", "VSS", "sg13g2_buf_2"]
+    assert cells["Xen_q__DFF_PN0_"] == ["en_q", "clknet_1_0__leaf_clk", "en", "net1", "VDD", "VSS",
+                                        "sg13g2_dfrbpq_1"]
+    assert cells["Xq_1___DFF_P_"] == ["q1", "clknet_1_1__leaf_clk", "d1", "net2", "VDD", "VSS", "sg13g2_dfrbpq_1"]
 
 
 def test_wire_capacitance_known_answer(tmp_path):
     status, out = convert(tmp_path)
     assert status == 0
     loads = wire_loads(out.read_text())
-    assert loads["CLK_LEAF"] == "c=4f"
+    assert loads["clknet_1_0__leaf_clk"] == "c=4f"
     assert loads["clknet_1_1__leaf_clk"] == "c=2.7f"
     assert loads["d0"] == "c=1.5f"
     assert loads["d1"] == "c=1.6f"
@@ -127,18 +116,6 @@ def test_broken_spef_fails(tmp_path, spef):
     status, out = convert(tmp_path, spef=spef)
     assert status == 1
     assert not out.exists()
-
-
-def test_registers_on_two_leaves_fail(tmp_path, capsys):
-    status, out = convert(tmp_path, leaf_of=("en_q", "q[1]"))
-    assert status == 1
-    assert "one clock leaf" in capsys.readouterr().err
-    assert not out.exists()
-
-
-def test_unknown_register_fails(tmp_path):
-    status, _ = convert(tmp_path, leaf_of=("re_q",))
-    assert status == 1
 
 
 @pytest.mark.parametrize("edit", [
