@@ -23,6 +23,7 @@ include make/tables.mk
 include make/corners.mk
 include make/layout.mk
 include make/model.mk
+include make/power.mk
 
 # ============================================================================
 # Tools

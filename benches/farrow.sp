@@ -8,16 +8,18 @@
 * Rows 0 and 15 start at ~W, so both reads of row 15 move every RD bit.
 * Rows 1 to 14 hold 0x00FF, so columns 0 to 7 have every unselected read
 * stack leaking into the bitline and columns 8 to 15 none.  W = 0xA5C3.
-* The inputs for the next edge change 0.5 ns after each edge, as from a
+* The inputs for the next edge change t_H after each edge, as from a
 * registered sequencer, and the run ends one period after edge 4, past
 * where measure.py samples RD.
 
+.include benches/contract.inc
 .param speed = 1
 .param tper  = {10n*(2-speed)}
 .param tedge = 50p
 .param t0    = 1n
-.param tc    = {t0+0.5n}
+.param tc    = {t0+thold}
 
+.include spice/lavregbank.spice
 .include benches/macro_pins.inc
 .include benches/supplies.inc
 .include benches/awake.inc
@@ -63,7 +65,7 @@ VWD0   s_wd0   0 pwl(0 {vdd} {tc+1*tper} {vdd} {tc+1*tper+tedge} 0)
 * ============================================================================
 * Run
 * ============================================================================
-* The step is left to the truncation error, up to 200 ps between edges.
-.tran 10p {t0+5*tper} 0 200p
+* The step is left to the truncation error, up to 1 ns between edges.
+.tran 10p {t0+5*tper} 0 1n
 .include benches/save_pins.inc
 .end

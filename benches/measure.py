@@ -339,6 +339,43 @@ def wordline_peaks(waves, vdd):
     return highest["rwl"], highest["wwl"]
 
 
+def rd_before_read(waves, reads, vdd):
+    """RD bits that go high between a SLEEP fall and the first read edge after it.
+
+    RD is isolated low while asleep and cleared while PWROK is low, so every
+    bit must stay low through the whole wake until the first read.
+    """
+    level = vdd / 2
+    fails = 0
+    for release, _ in wake_windows(waves, vdd):
+        after = [read["edge"] for read in reads if read["edge"] > release]
+        if not after:
+            raise MeasureError(f"no read after the wake at {release:.4g} s")
+        for bit in range(BITS):
+            fails += peak(waves, f"rd{bit}", release, after[0]) > level
+    return fails
+
+
+def idle_wordline_peak(waves, records, period):
+    """Highest RWL or WWL of any row from each idle edge to 0.95 period after it.
+
+    An idle edge registers neither RE nor WE, so no wordline may rise
+    before the next edge.  The run must hold at least one idle edge.
+    """
+    highest = None
+    for record in records:
+        if record["re"] or record["we"]:
+            continue
+        stop = min(record["edge"] + 0.95 * period, waves.time[-1])
+        for port in ("rwl", "wwl"):
+            for row in range(WORDS):
+                value = peak(waves, f"{port}{row}", record["edge"], stop)
+                highest = value if highest is None else max(highest, value)
+    if highest is None:
+        raise MeasureError("no idle edge inside the run")
+    return highest
+
+
 def release_lead(waves, reads, vdd):
     """Longest time from a SLEEP fall to the first read edge after it, at the pins."""
     longest = None
@@ -461,6 +498,8 @@ def preload_of(bench, inverse):
         return rows
     if bench == "powerup":
         return {}
+    if bench == "holdedge":
+        return preload_of("farrow", inverse)
     raise MeasureError(f"unknown bench {bench}")
 
 
@@ -475,7 +514,7 @@ def checker(row, inverse):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="bench figures from pin waveforms")
-    parser.add_argument("bench", choices=["farrow", "pattern", "wake", "power", "powerup"])
+    parser.add_argument("bench", choices=["farrow", "pattern", "wake", "power", "powerup", "holdedge"])
     parser.add_argument("--waves", default=None, help="wrdata file (default: $SIGNOFF_DIR/waves.txt)")
     parser.add_argument("--cells", default=None, help="cell levels at the end (default: $SIGNOFF_DIR/cells.txt)")
     parser.add_argument("--vdd", type=float, default=None)
@@ -497,8 +536,8 @@ def main(argv=None):
             raise MeasureError("the bench issued no read")
         figures = {}
 
-        if args.bench in ("farrow", "pattern", "power", "powerup"):
-            rows = {WORDS - 1} if args.bench == "farrow" else None
+        if args.bench in ("farrow", "pattern", "power", "powerup", "holdedge"):
+            rows = {WORDS - 1} if args.bench in ("farrow", "holdedge") else None
             bits_ok, checked, worst = check_reads(waves, reads, vdd, period, rows)
             figures["bits_ok"] = bits_ok
             figures["bits_checked"] = checked
@@ -508,6 +547,9 @@ def main(argv=None):
                 figures["rd_hold_fails"] = rd_hold_fails(waves, records, reads, vdd, period)
             if args.bench in ("pattern", "power"):
                 figures["ready_drops"] = ready_drops(waves, vdd, records[0]["edge"])
+            if args.bench == "holdedge":
+                figures["rd_hold_fails"] = rd_hold_fails(waves, records, reads, vdd, period)
+                figures["wordline_max_v"] = idle_wordline_peak(waves, records, period)
 
         if args.bench == "wake":
             worst, margin = wake_time(waves, reads, vdd, period)
@@ -518,6 +560,7 @@ def main(argv=None):
             figures["rwl_max_v"] = rwl
             figures["wwl_max_v"] = wwl
             figures["wordline_max_v"] = max(rwl, wwl)
+            figures["rd_before_read_fails"] = rd_before_read(waves, reads, vdd)
             figures["vddp_at_release_v"] = max(waves.value("vddp", release)
                                                for release, _ in wake_windows(waves, vdd))
             cells_path = args.cells or os.path.join(environment("SIGNOFF_DIR"), "cells.txt")

@@ -4,15 +4,17 @@
 * ----------------------------------------------------------------------------
 * Starts awake with the opposite pattern in the array.  Edge k writes row k
 * and reads row k-1, so every row is read one cycle after it was written,
-* and edge 16 reads row 15.  Inputs change 0.5 ns after each edge.
+* and edge 16 reads row 15.  Inputs change t_H after each edge.
 
+.include benches/contract.inc
 .param speed   = 1
 .param inverse = 0
 .param tper    = {10n*(2-speed)}
 .param tedge   = 50p
 .param t0      = 1n
-.param tc      = {t0+0.5n}
+.param tc      = {t0+thold}
 
+.include spice/lavregbank.spice
 .include benches/macro_pins.inc
 .include benches/supplies.inc
 .include benches/awake.inc
@@ -63,7 +65,7 @@ VWD15  s_wd15  0 pulse({even_high} {even_low}  {tc} {tedge} {tedge} {tper-tedge}
 * ============================================================================
 * Run
 * ============================================================================
-* The step is left to the truncation error, up to 200 ps between edges.
-.tran 10p {t0+17*tper} 0 200p
+* The step is left to the truncation error, up to 1 ns between edges.
+.tran 10p {t0+17*tper} 0 1n
 .include benches/save_pins.inc
 .end

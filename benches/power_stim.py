@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """python3 benches/power_stim.py writes benches/stim_power.inc.
 
-Twenty cycles of simultaneous read and write.  The first ten carry the
+Twelve cycles of simultaneous read and write.  The first eight carry the
 worst data: every bit of WD and of RD toggles at every edge, and every
 write flips the cells of its row.  Reads alternate between rows 5 and 10,
 which hold all ones and all zeros, so every address bit toggles too.
@@ -11,7 +11,7 @@ Writes go round rows 3, 12 and 6; with an odd number of rows and WD
 toggling, each write finds its row holding the complement.  The other rows
 hold all ones, so every unselected read stack leaks into its bitline.
 
-The last ten carry pseudo-random traffic.  Rows and data come from a 16-bit
+The last four carry pseudo-random traffic.  Rows and data come from a 16-bit
 Fibonacci LFSR (taps 16 14 13 11, seed 0xACE1), and a read never targets
 the row written in the same cycle.
 """
@@ -19,7 +19,8 @@ the row written in the same cycle.
 import os
 import sys
 
-CYCLES = 10
+WORST_CYCLES = 8
+RANDOM_CYCLES = 4
 SEED = 0xACE1
 ONES = 0xFFFF
 WORDS = 16
@@ -37,7 +38,7 @@ def worst_preload():
     return rows
 
 
-def worst_sequence(cycles=CYCLES):
+def worst_sequence(cycles=WORST_CYCLES):
     """(read row, write row, data) of each cycle; the first write is all ones."""
     steps = []
     for cycle in range(cycles):
@@ -54,7 +55,7 @@ def lfsr(state):
         yield state
 
 
-def sequence(cycles=CYCLES, seed=SEED):
+def sequence(cycles=RANDOM_CYCLES, seed=SEED):
     source = lfsr(seed)
     steps = []
     for _ in range(cycles):
@@ -70,7 +71,7 @@ def pwl(levels):
     """Source text for one pin: levels[k] is registered at edge k.
 
     Level 0 holds from the start, and level k is applied at tc + (k-1)*tper,
-    0.5 ns after edge k-1, as a registered sequencer would drive it.
+    t_H after edge k-1, as a registered sequencer would drive it.
     """
     high = "{vdd}"
     points = [f"0 {high if levels[0] else 0}"]

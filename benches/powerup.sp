@@ -14,12 +14,14 @@
 * W = 0xA5C3.  The ramp is far faster than a board supply's; it is the
 * harder case for the latch, whose nodes follow VDD by coupling alone.
 
+.include benches/contract.inc
 .param speed = 1
 .param tper  = {10n*(2-speed)}
 .param tedge = 50p
 .param tramp = 20n
 .param tw    = {2*tper+0.3n}
 
+.include spice/lavregbank.spice
 .include benches/macro_pins.inc
 
 * ============================================================================
@@ -36,44 +38,44 @@ VSLEEP s_sleep 0 pwl(0 {vdd} {tw} {vdd} {tw+tedge} 0)
 VSPEED s_speed 0 {speed*vdd}
 
 * writes at edges 3 and 4, reads at edges 4 and 5
-VWE    s_we    0 pwl(0 0 {tw} 0 {tw+tedge} {vdd} {4*tper+0.5n} {vdd} {4*tper+0.5n+tedge} 0)
-VRE    s_re    0 pwl(0 0 {3*tper+0.5n} 0 {3*tper+0.5n+tedge} {vdd} {5*tper+0.5n} {vdd} {5*tper+0.5n+tedge} 0)
+VWE    s_we    0 pwl(0 0 {tw} 0 {tw+tedge} {vdd} {4*tper+thold} {vdd} {4*tper+thold+tedge} 0)
+VRE    s_re    0 pwl(0 0 {3*tper+thold} 0 {3*tper+thold+tedge} {vdd} {5*tper+thold} {vdd} {5*tper+thold+tedge} 0)
 
 * read row 15, then row 0
-VRA3   s_ra3   0 pwl(0 {vdd} {4*tper+0.5n} {vdd} {4*tper+0.5n+tedge} 0)
-VRA2   s_ra2   0 pwl(0 {vdd} {4*tper+0.5n} {vdd} {4*tper+0.5n+tedge} 0)
-VRA1   s_ra1   0 pwl(0 {vdd} {4*tper+0.5n} {vdd} {4*tper+0.5n+tedge} 0)
-VRA0   s_ra0   0 pwl(0 {vdd} {4*tper+0.5n} {vdd} {4*tper+0.5n+tedge} 0)
+VRA3   s_ra3   0 pwl(0 {vdd} {4*tper+thold} {vdd} {4*tper+thold+tedge} 0)
+VRA2   s_ra2   0 pwl(0 {vdd} {4*tper+thold} {vdd} {4*tper+thold+tedge} 0)
+VRA1   s_ra1   0 pwl(0 {vdd} {4*tper+thold} {vdd} {4*tper+thold+tedge} 0)
+VRA0   s_ra0   0 pwl(0 {vdd} {4*tper+thold} {vdd} {4*tper+thold+tedge} 0)
 
 * write row 15, then row 0
-VWA3   s_wa3   0 pwl(0 {vdd} {3*tper+0.5n} {vdd} {3*tper+0.5n+tedge} 0)
-VWA2   s_wa2   0 pwl(0 {vdd} {3*tper+0.5n} {vdd} {3*tper+0.5n+tedge} 0)
-VWA1   s_wa1   0 pwl(0 {vdd} {3*tper+0.5n} {vdd} {3*tper+0.5n+tedge} 0)
-VWA0   s_wa0   0 pwl(0 {vdd} {3*tper+0.5n} {vdd} {3*tper+0.5n+tedge} 0)
+VWA3   s_wa3   0 pwl(0 {vdd} {3*tper+thold} {vdd} {3*tper+thold+tedge} 0)
+VWA2   s_wa2   0 pwl(0 {vdd} {3*tper+thold} {vdd} {3*tper+thold+tedge} 0)
+VWA1   s_wa1   0 pwl(0 {vdd} {3*tper+thold} {vdd} {3*tper+thold+tedge} 0)
+VWA0   s_wa0   0 pwl(0 {vdd} {3*tper+thold} {vdd} {3*tper+thold+tedge} 0)
 
 * W, then ~W
-VWD15  s_wd15  0 pwl(0 {vdd} {3*tper+0.5n} {vdd} {3*tper+0.5n+tedge} 0)
-VWD14  s_wd14  0 pwl(0 0 {3*tper+0.5n} 0 {3*tper+0.5n+tedge} {vdd})
-VWD13  s_wd13  0 pwl(0 {vdd} {3*tper+0.5n} {vdd} {3*tper+0.5n+tedge} 0)
-VWD12  s_wd12  0 pwl(0 0 {3*tper+0.5n} 0 {3*tper+0.5n+tedge} {vdd})
-VWD11  s_wd11  0 pwl(0 0 {3*tper+0.5n} 0 {3*tper+0.5n+tedge} {vdd})
-VWD10  s_wd10  0 pwl(0 {vdd} {3*tper+0.5n} {vdd} {3*tper+0.5n+tedge} 0)
-VWD9   s_wd9   0 pwl(0 0 {3*tper+0.5n} 0 {3*tper+0.5n+tedge} {vdd})
-VWD8   s_wd8   0 pwl(0 {vdd} {3*tper+0.5n} {vdd} {3*tper+0.5n+tedge} 0)
-VWD7   s_wd7   0 pwl(0 {vdd} {3*tper+0.5n} {vdd} {3*tper+0.5n+tedge} 0)
-VWD6   s_wd6   0 pwl(0 {vdd} {3*tper+0.5n} {vdd} {3*tper+0.5n+tedge} 0)
-VWD5   s_wd5   0 pwl(0 0 {3*tper+0.5n} 0 {3*tper+0.5n+tedge} {vdd})
-VWD4   s_wd4   0 pwl(0 0 {3*tper+0.5n} 0 {3*tper+0.5n+tedge} {vdd})
-VWD3   s_wd3   0 pwl(0 0 {3*tper+0.5n} 0 {3*tper+0.5n+tedge} {vdd})
-VWD2   s_wd2   0 pwl(0 0 {3*tper+0.5n} 0 {3*tper+0.5n+tedge} {vdd})
-VWD1   s_wd1   0 pwl(0 {vdd} {3*tper+0.5n} {vdd} {3*tper+0.5n+tedge} 0)
-VWD0   s_wd0   0 pwl(0 {vdd} {3*tper+0.5n} {vdd} {3*tper+0.5n+tedge} 0)
+VWD15  s_wd15  0 pwl(0 {vdd} {3*tper+thold} {vdd} {3*tper+thold+tedge} 0)
+VWD14  s_wd14  0 pwl(0 0 {3*tper+thold} 0 {3*tper+thold+tedge} {vdd})
+VWD13  s_wd13  0 pwl(0 {vdd} {3*tper+thold} {vdd} {3*tper+thold+tedge} 0)
+VWD12  s_wd12  0 pwl(0 0 {3*tper+thold} 0 {3*tper+thold+tedge} {vdd})
+VWD11  s_wd11  0 pwl(0 0 {3*tper+thold} 0 {3*tper+thold+tedge} {vdd})
+VWD10  s_wd10  0 pwl(0 {vdd} {3*tper+thold} {vdd} {3*tper+thold+tedge} 0)
+VWD9   s_wd9   0 pwl(0 0 {3*tper+thold} 0 {3*tper+thold+tedge} {vdd})
+VWD8   s_wd8   0 pwl(0 {vdd} {3*tper+thold} {vdd} {3*tper+thold+tedge} 0)
+VWD7   s_wd7   0 pwl(0 {vdd} {3*tper+thold} {vdd} {3*tper+thold+tedge} 0)
+VWD6   s_wd6   0 pwl(0 {vdd} {3*tper+thold} {vdd} {3*tper+thold+tedge} 0)
+VWD5   s_wd5   0 pwl(0 0 {3*tper+thold} 0 {3*tper+thold+tedge} {vdd})
+VWD4   s_wd4   0 pwl(0 0 {3*tper+thold} 0 {3*tper+thold+tedge} {vdd})
+VWD3   s_wd3   0 pwl(0 0 {3*tper+thold} 0 {3*tper+thold+tedge} {vdd})
+VWD2   s_wd2   0 pwl(0 0 {3*tper+thold} 0 {3*tper+thold+tedge} {vdd})
+VWD1   s_wd1   0 pwl(0 {vdd} {3*tper+thold} {vdd} {3*tper+thold+tedge} 0)
+VWD0   s_wd0   0 pwl(0 {vdd} {3*tper+thold} {vdd} {3*tper+thold+tedge} 0)
 
 * ============================================================================
 * Run
 * ============================================================================
 * The operating point is the unpowered macro.  The step is left to the
-* truncation error, up to 200 ps between edges.
-.tran 10p {6*tper} 0 200p
+* truncation error, up to 1 ns between edges.
+.tran 10p {6*tper} 0 1n
 .include benches/save_pins.inc
 .end

@@ -3,14 +3,16 @@
 * wake.sp    Two wakes, each reading row 15 first
 * ----------------------------------------------------------------------------
 * Starts asleep with every row preloaded (row 15 holds W = 0xA5C3, rows 0
-* to 14 hold 0x00FF) and VDDP collapsed.  Edge 0 passes while asleep.
-* SLEEP falls t_WU before edge 1 and RE rises with it, as the use contract
-* allows, so edge 1 reads row 15 without waiting for READY.  Edge 2 writes
-* ~W to row 15, edge 3 is idle, SLEEP rises 0.3 ns after it, and the clock
-* stops.  After tsleep the clock restarts with an idle edge, SLEEP falls
-* t_WU before the next edge, and that edge reads row 15 again.  measure.py
-* checks READY against each read edge, the wordlines while READY is low,
-* and every cell against its expected data at the end (cells_end.inc).
+* to 14 hold 0x00FF), VDDP collapsed and every input pin high, as a
+* sequencer may leave them while the macro sleeps.  SLEEP falls t_WU before
+* edge 1, CLK and WE fall and the data pins take ~W with it, and RE stays
+* high, as the use contract allows, so edge 1 reads row 15 without waiting
+* for READY.  Edge 2 writes ~W to row 15, edge 3 is idle, SLEEP rises 0.3 ns
+* after it, and the clock stops.  After tsleep the clock restarts with an
+* idle edge, SLEEP falls t_WU before the next edge, and that edge reads row
+* 15 again.  measure.py checks READY against each read edge, the wordlines
+* while READY is low, RD low from each SLEEP fall to its read edge, and
+* every cell against its expected data at the end (cells_end.inc).
 *
 * The 3 us sleep lets VDDP fall to about half of VDD at ff_hot, so that the
 * second wake restarts a discharged periphery through the VDDP detector.  At
@@ -21,6 +23,7 @@
 * since the CLK pin's buffer drives the whole clock load and lags the SLEEP
 * pin's.  tskew keeps t_WU at the pins (t_wu_ns) at or below 8 ns.
 
+.include benches/contract.inc
 .param speed  = 1
 .param tper   = {10n*(2-speed)}
 .param tedge  = 50p
@@ -37,6 +40,7 @@
 .param tw1    = {te1-twu+tskew}
 .param tw2    = {ter-twu+tskew}
 
+.include spice/lavregbank.spice
 .include benches/macro_pins.inc
 .include benches/supplies.inc
 .include benches/preload_wake.inc
@@ -45,19 +49,22 @@
 * ============================================================================
 * Stimulus
 * ============================================================================
-* Two bursts of clock in series: edges 0 to 3, then an idle edge and the
-* second read edge.  The clock is stopped while the macro sleeps.
-VCLK   s_clk   clk_b 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tper/2-tedge} {tper} 4)
-VCLKB  clk_b   0     0 pulse(0 {vdd} {ter-tper} {tedge} {tedge} {tper/2-tedge} {tper} 2)
+* Two bursts of clock in series after CLK's fall from its held level:
+* edges 1 to 3, then an idle edge and the second read edge.  The clock is
+* stopped while the macro sleeps.
+VCLK   s_clk   clk_b 0 pulse(0 {vdd} {te1} {tedge} {tedge} {tper/2-tedge} {tper} 3)
+VCLKB  clk_b   clk_h 0 pulse(0 {vdd} {ter-tper} {tedge} {tedge} {tper/2-tedge} {tper} 2)
+VCLKH  clk_h   0     0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0)
 
 VSLEEP s_sleep 0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0
 +                    {tup} 0 {tup+tedge} {vdd}
 +                    {tw2} {vdd} {tw2+tedge} 0)
-VSPEED s_speed 0 {speed*vdd}
+VSPEED s_speed 0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} {speed*vdd})
 
-VRE    s_re    0 pwl(0 0 {tw1} 0 {tw1+tedge} {vdd} {te1+0.5n} {vdd} {te1+0.5n+tedge} 0
-+                    {tw2} 0 {tw2+tedge} {vdd} {ter+0.5n} {vdd} {ter+0.5n+tedge} 0)
-VWE    s_we    0 pwl(0 0 {te1+0.5n} 0 {te1+0.5n+tedge} {vdd} {te1+tper+0.5n} {vdd} {te1+tper+0.5n+tedge} 0)
+VRE    s_re    0 pwl(0 {vdd} {te1+thold} {vdd} {te1+thold+tedge} 0
++                    {tw2} 0 {tw2+tedge} {vdd} {ter+thold} {vdd} {ter+thold+tedge} 0)
+VWE    s_we    0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0
++                    {te1+thold} 0 {te1+thold+tedge} {vdd} {te1+tper+thold} {vdd} {te1+tper+thold+tedge} 0)
 
 * row 15 on both ports
 VRA3   s_ra3   0 {vdd}
@@ -69,35 +76,36 @@ VWA2   s_wa2   0 {vdd}
 VWA1   s_wa1   0 {vdd}
 VWA0   s_wa0   0 {vdd}
 
-* ~W = 0x5A3C
-VWD15  s_wd15  0 0
-VWD14  s_wd14  0 {vdd}
-VWD13  s_wd13  0 0
-VWD12  s_wd12  0 {vdd}
-VWD11  s_wd11  0 {vdd}
-VWD10  s_wd10  0 0
-VWD9   s_wd9   0 {vdd}
-VWD8   s_wd8   0 0
-VWD7   s_wd7   0 0
-VWD6   s_wd6   0 0
-VWD5   s_wd5   0 {vdd}
-VWD4   s_wd4   0 {vdd}
-VWD3   s_wd3   0 {vdd}
-VWD2   s_wd2   0 {vdd}
-VWD1   s_wd1   0 0
-VWD0   s_wd0   0 0
+* ~W = 0x5A3C from SLEEP's fall
+VWD15   s_wd15   0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0)
+VWD14   s_wd14   0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} {vdd})
+VWD13   s_wd13   0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0)
+VWD12   s_wd12   0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} {vdd})
+VWD11   s_wd11   0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} {vdd})
+VWD10   s_wd10   0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0)
+VWD9    s_wd9    0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} {vdd})
+VWD8    s_wd8    0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0)
+VWD7    s_wd7    0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0)
+VWD6    s_wd6    0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0)
+VWD5    s_wd5    0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} {vdd})
+VWD4    s_wd4    0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} {vdd})
+VWD3    s_wd3    0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} {vdd})
+VWD2    s_wd2    0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} {vdd})
+VWD1    s_wd1    0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0)
+VWD0    s_wd0    0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0)
 
 * ============================================================================
 * Run
 * ============================================================================
-* The step is left to the truncation error, up to 5 ns, so that the sleep
+* The step is left to the truncation error, up to 20 ns, so that the sleep
 * costs few points.  Clock and pin edges are breakpoints of their sources.
+* With a 5 ns limit the 3 us sleep took almost half of the run's points.
 
 * The operating point with VDDP collapsed found no solution at ss_cold
 * (singular matrix at a bitcell pull-up) without a shunt on every node.
 * 1 Tohm draws about 1 pA a node, far below the header's off current.
 .options rshunt=1e12
-.tran 10p {ter+tper} 0 5n
+.tran 10p {ter+tper} 0 20n
 
 * pins, wordlines at their drivers, VDDP
 .save v(clk) v(re) v(we) v(sleep) v(ready) v(xdut.lclk) v(xdut.vddp)

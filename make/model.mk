@@ -14,11 +14,13 @@ MC_CORES        ?= 4
 # ============================================================================
 # CORNER and TEMP pick the corner as for make sim.  The model bench fits the
 # model from its block runs and sets its access time beside a whole-macro run,
-# and failprob gives the failure probability at 1.08 V and its curve.
+# and failcurve gives the failure probability at 1.08 V and its curve.
+CURVE_CONFIG    := model/curve.toml
+
 model: all
 	@test -n "$(SIM_CORNER)" || { echo "no locked corner is $(CORNER) at $(TEMP) C" >&2; exit 1; }
 	signoff sim $(CONFIG) model --corner $(SIM_CORNER) --out $(MODEL_DIR)/$(SIM_CORNER)
-	signoff sim $(CONFIG) failprob --corner $(SIM_CORNER) --at vdd=1.08 --out $(MODEL_DIR)/failprob-$(SIM_CORNER)
+	signoff sim $(CURVE_CONFIG) failcurve --corner $(SIM_CORNER) --at vdd=1.08 --out $(MODEL_DIR)/failprob-$(SIM_CORNER)
 
 # ============================================================================
 # Monte Carlo of the read path

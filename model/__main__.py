@@ -27,22 +27,27 @@ import numpy as np
 from model import blocks, macro, probability, spice
 
 SEED = 7
-SUPPLIES = (1.08, 1.20, 1.32)
 LEAKING = 15
+MISMATCH_KINDS = ("cell", "short", "long", "leak", "sense", "detector")
 
 
 # ============================================================================
 # Parameters
 # ============================================================================
 
-def parameters(context, netlist, capacitances=None, access=True):
+def parameters(context, netlist, capacitances=None, access=True, mismatch=True):
     """Every parameter of the model at the context's corner and supply.
 
     Without access, the delays come from the shorter read deck, which
-    leaves out the clock-to-wordline and LCLK-to-RD pieces.
+    leaves out the clock-to-wordline and LCLK-to-RD pieces.  Without
+    mismatch, the mismatch run is left out and every sigma is zero: the
+    nominal model is all that the access time needs.
     """
     curves = blocks.curves(context, netlist)
-    spread = blocks.spread(context, netlist, SEED)
+    if mismatch:
+        spread = blocks.spread(context, netlist, SEED)
+    else:
+        spread = {f"sigma_{kind}": 0.0 for kind in MISMATCH_KINDS}
     if capacitances is None:
         capacitances = blocks.capacitance(context, netlist)
     if access:
@@ -92,7 +97,7 @@ def emit(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
-def print_parameters(p, prefix=""):
+def print_parameters(p, prefix="", mismatch=True):
     emit(f"{prefix}sense_trip_mv", p["sense_trip"] * 1e3)
     emit(f"{prefix}detector_trip_mv", p["detector_trip"] * 1e3)
     vdd = p["vdd"]
@@ -103,10 +108,11 @@ def print_parameters(p, prefix=""):
     emit(f"{prefix}cell_ua", current_at(p, "cell", vdd) * 1e6)
     emit(f"{prefix}leak_na", current_at(p, "leak", vdd) * 1e9)
     emit(f"{prefix}keeper_ua", current_at(p, "keeper", p["sense_trip"]) * 1e6)
-    for kind in ("cell", "short", "long", "leak"):
-        emit(f"{prefix}sigma_{kind}_pct", p[f"sigma_{kind}"] * 100)
-    emit(f"{prefix}sigma_sense_mv", p["sigma_sense"] * 1e3)
-    emit(f"{prefix}sigma_detector_mv", p["sigma_detector"] * 1e3)
+    if mismatch:
+        for kind in ("cell", "short", "long", "leak"):
+            emit(f"{prefix}sigma_{kind}_pct", p[f"sigma_{kind}"] * 100)
+        emit(f"{prefix}sigma_sense_mv", p["sigma_sense"] * 1e3)
+        emit(f"{prefix}sigma_detector_mv", p["sigma_detector"] * 1e3)
     caps = p["capacitances"]
     for name in ("rbl", "rrbl"):
         emit(f"{prefix}c_{name}_wire_ff", caps[f"{name}_wire"] * 1e15)
@@ -130,8 +136,8 @@ def run_model(env):
     netlist = env["SIGNOFF_NETLIST"]
     context = blocks.Context(header, netlist, folder / "blocks", vdd)
 
-    p = parameters(context, netlist)
-    print_parameters(p)
+    p = parameters(context, netlist, mismatch=False)
+    print_parameters(p, mismatch=False)
     t_model = model_access(p)
     emit("clk_to_wordline_ps", p["clk_to_wordline_1"] * 1e12)
     emit("lclk_to_rd_ps", p["lclk_to_rd"] * 1e12)
@@ -163,12 +169,12 @@ def failure_figures(p):
     return figures
 
 
-def run_failprob(env):
+def run_failprob(env, curve=()):
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     header = spice.read_header(env["SIGNOFF_HEADER"])
     netlist = env["SIGNOFF_NETLIST"]
-    supplies = sorted(set(SUPPLIES) | {round(vdd, 4)})
+    supplies = sorted({round(supply, 4) for supply in curve} | {round(vdd, 4)})
     rows = []
     own = None
     capacitances = None
@@ -212,12 +218,14 @@ def run_failprob(env):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model", description="read-path model benches")
     parser.add_argument("bench", choices=["model", "failprob"])
+    parser.add_argument("--curve", type=float, nargs="+", default=(), metavar="VDD",
+                        help="failprob: supplies of the curve beside the corner's own")
     args = parser.parse_args(argv)
     try:
         env = environment()
         if args.bench == "model":
             return run_model(env)
-        return run_failprob(env)
+        return run_failprob(env, args.curve)
     except (spice.SpiceError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

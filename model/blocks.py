@@ -305,37 +305,39 @@ def read_port_nodes():
 def timing_deck(context, netlist):
     """Two reads of the extracted core: row 0 at SPEED=0, then row 15 at SPEED=1.
 
-    The periphery of the read port is transistors as in the macro (input
-    registers, timing, replica, decoder, output registers), with the
-    supplies from the bench instead of the header.  Row 15 holds the
-    farrow word and row 0 its inverse, so every RD bit moves in the
-    second read.
+    The periphery of the read port is transistors as in the macro (clock
+    driver, input latches, timing, replica, decoder, output registers),
+    with the supplies from the bench instead of the header.  The write
+    address and data latches are held, as the clock's load.  Row 15 holds
+    the farrow word and row 0 its inverse, so every RD bit moves in the
+    second read.  The inputs change t_H after the first edge, as in the
+    macro benches.
     """
     v = context.vdd
     period = TIMING_PERIOD_NS
     first = 0.5
     second = first + period
     stop = second + 4.5
-    change = 0.5
     edge = 0.05
     clock = " ".join(f"{t:.4g}n {level}" for t, level in (
         (0, 0), (first, 0), (first + edge, v), (first + period / 2, v), (first + period / 2 + edge, 0),
         (second, 0), (second + edge, v), (second + period / 2, v), (second + period / 2 + edge, 0)))
-    step = f"pwl(0 0 {first + change:.4g}n 0 {first + change + edge:.4g}n {v})"
+    step = f"pwl(0 0 {{{first:.4g}n+thold}} 0 {{{first + edge:.4g}n+thold}} {v})"
 
     preloads = array_preloads()
     rows, core = read_port_nodes()
-    readouts = "\n".join(f"XRO{c} so{c} lclk iso rd{c} vddp vdd 0 lvr_readout\n"
+    readouts = "\n".join(f"XRO{c} so{c} lclk iso pwrok rd{c} vddp vdd 0 lvr_readout\n"
                          f"XLRD{c} l_rd{c} rd{c} vdrv 0 sg13g2_buf_2\n"
                          f"CRD{c} rd{c} 0 10f" for c in range(COLUMNS))
+    held = [f"wa_l{bit}" for bit in range(4)] + [f"wd_l{bit}" for bit in range(COLUMNS)]
+    held_latches = "\n".join(f"XL{name.upper()} 0 ckl cklb {name} vddp 0 lvr_latch" for name in held)
+    read_latches = "\n".join(f"XLRA{bit} ra{bit} ckl cklb ra_l{bit} vddp 0 lvr_latch" for bit in range(4))
     saves = (["clk", "rwl0", f"rwl{ROWS - 1}", "rrwl_short", "rrwl_long", "rrbl", "tap", "lclk",
               f"rbl{COLUMN}", f"so{COLUMN}", f"xro{COLUMN}.mb"] + [f"rd{c}" for c in range(COLUMNS)])
     vectors = " ".join(f"v({name})" for name in saves)
-    ctrl_inputs = "re 0 ra3 ra2 ra1 ra0 0 0 0 0 " + " ".join("0" for _ in range(COLUMNS)) + " speed"
-    ctrl_outputs = ("re_q we_q ra_q3 ra_q2 ra_q1 ra_q0 wa_q3 wa_q2 wa_q1 wa_q0 "
-                    + " ".join(f"wd_q{c}" for c in reversed(range(COLUMNS))) + " speed_q")
     return f"""model timing: read port around the extracted core, SPEED=0 then SPEED=1
 .include {context.header}
+.include {ROOT}/benches/contract.inc
 .include {netlist}
 
 VDD     vdd   0 {v}
@@ -360,19 +362,23 @@ XBPWROK pwrok s_pwrok vdrv 0 sg13g2_buf_2
 XBISO   iso   s_iso   vdrv 0 sg13g2_buf_2
 XBCLAMP clamp s_iso   vdrv 0 sg13g2_buf_2
 
+* input latches
+XCLOCK  clk ckl cklb cke vddp 0 lvr_clock
+XCTRL   ckl pwrok re 0 speed re_l we_l speed_l vddp 0 lvr_ctrl
+{read_latches}
+{held_latches}
+
 * read port
-XCTRL   clk pwrok {ctrl_inputs}
-+ {ctrl_outputs} clk_leaf vddp 0 lvr_ctrl
-XTIMING clk_leaf re_q we_q tap pwrok rden wren pre_n lclk vddp 0 lvr_timing
-XREPLICA rden speed_q rrbl rrwl_short rrwl_long tap vddp 0 lvr_replica
-XRDEC   ra_q3 ra_q2 ra_q1 ra_q0 rden clamp {rows} vddp vdd 0 lvr_decoder
+XTIMING cke re_l we_l tap pwrok rden wpulse pre_n lclk vddp 0 lvr_timing
+XREPLICA rden speed_l rrbl rrwl_short rrwl_long tap vddp 0 lvr_replica
+XRDEC   ra_l3 ra_l2 ra_l1 ra_l0 rden clamp {rows} vddp vdd 0 lvr_decoder
 XCORE   {core} lvr_core
 XRRBLN  0    rrbl 0    0    sg13_lv_nmos w=0.30u l=0.13u ng=1
 XRRBLP  vddp rrbl vddp vddp sg13_lv_pmos w=0.60u l=0.13u ng=1
 {readouts}
 
 * awake, no window open, array preloaded
-.ic v(re_q)=0 v(we_q)=0 v(xtiming.rwin)=0 v(xtiming.preoff)=0
+.ic v(re_l)=0 v(we_l)=0 v(rden)=0 v(wpulse)=0 v(xtiming.preoff)=0
 {chr(10).join(preloads)}
 
 .tran 5p {stop:.4g}n 0 50p
@@ -471,12 +477,12 @@ def read_deck(context, netlist, setting):
     row = ROWS - 1 if setting else 0
     preloads = array_preloads()
     rows, core = read_port_nodes()
-    readouts = "\n".join(f"XRO{c} so{c} lclk iso rd{c} vddp vdd 0 lvr_readout" for c in range(COLUMNS))
-    saves = ["clk", f"rwl{row}", "rrwl_short", "rrwl_long", "rrbl", "tap", "lclk",
+    readouts = "\n".join(f"XRO{c} so{c} lclk iso pwrok rd{c} vddp vdd 0 lvr_readout" for c in range(COLUMNS))
+    saves = ["cke", f"rwl{row}", "rrwl_short", "rrwl_long", "rrbl", "tap", "lclk",
              f"rbl{COLUMN}", f"xro{COLUMN}.mb"]
     vectors = " ".join(f"v({name})" for name in saves)
     address = v if setting else 0
-    return f"""model read: read port around the extracted core, SPEED={setting}, registered inputs static
+    return f"""model read: read port around the extracted core, SPEED={setting}, latched inputs static
 .include {context.header}
 .include {netlist}
 
@@ -485,35 +491,35 @@ VDDP    vddp  0 {v}
 VDRV    vdrv  0 {v}
 
 * stimulus through kit buffers
-VCLK    s_clk   0 pwl(0 0 {first}n 0 {first + 0.05:.4g}n {v})
+VCKE    s_cke   0 pwl(0 0 {first}n 0 {first + 0.05:.4g}n {v})
 VRE     s_re    0 {v}
 VRA     s_ra    0 {address}
 VSPEED  s_speed 0 {v if setting else 0}
 VPWROK  s_pwrok 0 {v}
 VISO    s_iso   0 0
-XBCLK   clk     s_clk   vdrv 0 sg13g2_buf_2
-XBRE    re_q    s_re    vdrv 0 sg13g2_buf_2
-XBRA3   ra_q3   s_ra    vdrv 0 sg13g2_buf_2
-XBRA2   ra_q2   s_ra    vdrv 0 sg13g2_buf_2
-XBRA1   ra_q1   s_ra    vdrv 0 sg13g2_buf_2
-XBRA0   ra_q0   s_ra    vdrv 0 sg13g2_buf_2
-XBSPEED speed_q s_speed vdrv 0 sg13g2_buf_2
+XBCKE   cke     s_cke   vdrv 0 sg13g2_buf_2
+XBRE    re_l    s_re    vdrv 0 sg13g2_buf_2
+XBRA3   ra_l3   s_ra    vdrv 0 sg13g2_buf_2
+XBRA2   ra_l2   s_ra    vdrv 0 sg13g2_buf_2
+XBRA1   ra_l1   s_ra    vdrv 0 sg13g2_buf_2
+XBRA0   ra_l0   s_ra    vdrv 0 sg13g2_buf_2
+XBSPEED speed_l s_speed vdrv 0 sg13g2_buf_2
 XBPWROK pwrok   s_pwrok vdrv 0 sg13g2_buf_2
 XBISO   iso     s_iso   vdrv 0 sg13g2_buf_2
 XBCLAMP clamp   s_iso   vdrv 0 sg13g2_buf_2
-XBWE    we_q    s_iso   vdrv 0 sg13g2_buf_2
+XBWE    we_l    s_iso   vdrv 0 sg13g2_buf_2
 
 * read port
-XTIMING clk re_q we_q tap pwrok rden wren pre_n lclk vddp 0 lvr_timing
-XREPLICA rden speed_q rrbl rrwl_short rrwl_long tap vddp 0 lvr_replica
-XRDEC   ra_q3 ra_q2 ra_q1 ra_q0 rden clamp {rows} vddp vdd 0 lvr_decoder
+XTIMING cke re_l we_l tap pwrok rden wpulse pre_n lclk vddp 0 lvr_timing
+XREPLICA rden speed_l rrbl rrwl_short rrwl_long tap vddp 0 lvr_replica
+XRDEC   ra_l3 ra_l2 ra_l1 ra_l0 rden clamp {rows} vddp vdd 0 lvr_decoder
 XCORE   {core} lvr_core
 XRRBLN  0    rrbl 0    0    sg13_lv_nmos w=0.30u l=0.13u ng=1
 XRRBLP  vddp rrbl vddp vddp sg13_lv_pmos w=0.60u l=0.13u ng=1
 {readouts}
 
 * awake, no window open, array preloaded
-.ic v(xtiming.rwin)=0 v(xtiming.preoff)=0
+.ic v(rden)=0 v(wpulse)=0 v(xtiming.preoff)=0
 {chr(10).join(preloads)}
 
 .tran 5p 8n 0 50p
@@ -541,7 +547,7 @@ def read_delays(context, netlist, detector_trip, sense_trip):
         row = ROWS - 1 if setting else 0
         try:
             waves = measure.Waves(folder / "read.txt")
-            start = crossing_after(waves, "clk", half, "rise", 0)
+            start = crossing_after(waves, "cke", half, "rise", 0)
             read = {"clk": start, "rwl": crossing_after(waves, f"rwl{row}", half, "rise", start),
                     "trip": crossing_after(waves, "rrbl", detector_trip, "fall", start),
                     "lclk": crossing_after(waves, "lclk", half, "rise", start)}

@@ -4,7 +4,7 @@
 """One short transistor run of the whole macro, as farrow reads the far row.
 
 Edge 0 writes the farrow word W to row 15 while reading row 0 (which holds
-~W), edge 1 reads row 15, and edge 2 is idle.  Every RD bit moves at edge
+~W), and edge 1 reads row 15.  Every RD bit moves at edge
 1, and the access is taken from CLK to the latest RD crossing, by the same
 code as farrow's.  The preload is farrow's, so rows 1 to 14 leak into
 columns 0 to 7.
@@ -21,25 +21,31 @@ import measure  # noqa: E402
 
 PERIOD_NS = 10.0
 FIRST_EDGE_NS = 1.0
-STOP_NS = FIRST_EDGE_NS + 2 * PERIOD_NS + 1.5
+# past the point where measure.py samples the second read's RD
+STOP_NS = FIRST_EDGE_NS + 1.96 * PERIOD_NS
 
 
 def deck(header, netlist, vdd):
     tper = PERIOD_NS
     t0 = FIRST_EDGE_NS
-    tc = t0 + 0.5
     edge = 0.05
     word = measure.FARROW_WORD
 
-    def fall(start):
-        return f"pwl(0 {vdd} {start:.4g}n {vdd} {start + edge:.4g}n 0)"
+    # inputs change t_H after each edge, as in the macro benches
+    def at(cycle, plus=0.0):
+        return f"{{{t0 + cycle * tper + plus:.4g}n+thold}}"
 
-    address = f"pwl(0 0 {tc:.4g}n 0 {tc + edge:.4g}n {vdd})"
-    write_address = f"pwl(0 {vdd} {tc:.4g}n {vdd} {tc + edge:.4g}n 0)"
+    def fall(cycle):
+        return f"pwl(0 {vdd} {at(cycle)} {vdd} {at(cycle, edge)} 0)"
+
+    address = f"pwl(0 0 {at(0)} 0 {at(0, edge)} {vdd})"
+    write_address = f"pwl(0 {vdd} {at(0)} {vdd} {at(0, edge)} 0)"
     lines = [
         "model access: whole macro with the extracted core, far-row read at SPEED=1",
         f".include {header}",
+        f".include {ROOT}/benches/contract.inc",
         f".include {netlist}",
+        f".include {ROOT}/spice/lavregbank.spice",
         f".include {ROOT}/benches/macro_pins.inc",
         f".include {ROOT}/benches/supplies.inc",
         f".include {ROOT}/benches/awake.inc",
@@ -48,8 +54,8 @@ def deck(header, netlist, vdd):
         f"VCLK   s_clk   0 pulse(0 {vdd} {t0}n {edge}n {edge}n {tper / 2 - edge:.4g}n {tper}n)",
         "VSLEEP s_sleep 0 0",
         f"VSPEED s_speed 0 {vdd}",
-        f"VRE    s_re    0 {fall(tc + tper)}",
-        f"VWE    s_we    0 {fall(tc)}",
+        f"VRE    s_re    0 {fall(1)}",
+        f"VWE    s_we    0 {fall(0)}",
     ]
     for bit in range(4):
         lines.append(f"VRA{bit}   s_ra{bit}   0 {address}")
@@ -59,7 +65,7 @@ def deck(header, netlist, vdd):
         lines.append(f"VWD{bit:<3d} s_wd{bit} 0 {level}")
     lines += [
         "",
-        f".tran 10p {STOP_NS:.4g}n 0 200p",
+        f".tran 10p {STOP_NS:.4g}n 0 1n",
         f".include {ROOT}/benches/save_pins.inc",
         ".end",
     ]

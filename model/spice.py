@@ -183,7 +183,26 @@ FATAL = re.compile(r"^(?:Error|ERROR)\b|error:|Timestep too small|singular matri
                    r"no such vector|failed|simulation\(s\) aborted|could not find", re.I | re.M)
 
 
+RECOVERED = re.compile(r"^Note: Starting dynamic gmin stepping$(.*?)^Note: Dynamic gmin stepping completed$",
+                       re.M | re.S)
+
+
+def recovered_removed(text):
+    """The log without singular-matrix warnings that a completed gmin stepping overcame.
+
+    During the operating point ngspice warns of a singular matrix at a
+    node that only subthreshold leakage ties down, and gmin stepping then
+    finds the solution.  A warning outside such a completed stepping stays.
+    """
+    def strip(match):
+        inner = "\n".join(line for line in match.group(1).splitlines()
+                          if not line.startswith("Warning: singular matrix"))
+        return match.group(0).replace(match.group(1), inner)
+    return RECOVERED.sub(strip, text)
+
+
 def check_log(text, where="log"):
+    text = recovered_removed(text)
     match = FATAL.search(text)
     if match:
         line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.start())]

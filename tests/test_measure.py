@@ -35,11 +35,12 @@ def step(t, moment, before, after, edge=50e-12):
 
 
 def farrow_waves(path, access_rise=1.5e-9, access_fall=1.5e-9, corrupt_bit=None, sleep_fall=None,
-                 idle_flip_bit=None, glitch=None):
+                 idle_flip_bit=None, glitch=None, early_rd_bit=None):
     """Edges at 10, 20, 30, 40 and 50 ns as in farrow; RD follows after the given access.
 
-    Edge 5 is idle.  idle_flip_bit flips one RD bit 2 ns after it, and
-    glitch = (name, time, level) adds a 1 ns triangle on a wordline.
+    Edge 5 is idle.  idle_flip_bit flips one RD bit 2 ns after it,
+    glitch = (name, time, level) adds a 1 ns triangle on a wordline, and
+    early_rd_bit raises one RD bit from 7 to 8 ns, before the first read.
     """
     rows = {1: (0, 15, WORD), 2: (15, 0, WORD), 3: (0, 15, WORD ^ 0xFFFF), 4: (15, None, None)}
     truth = {1: WORD ^ 0xFFFF, 2: WORD, 3: WORD, 4: WORD ^ 0xFFFF}
@@ -89,6 +90,8 @@ def farrow_waves(path, access_rise=1.5e-9, access_fall=1.5e-9, corrupt_bit=None,
                 value = step(t, moment, value, level(want))
             if bit == idle_flip_bit:
                 value = step(t, 5 * PERIOD + 2e-9, value, VDD - value)
+            if bit == early_rd_bit:
+                value = max(value, step(t, 7e-9, 0, VDD) - step(t, 8e-9, 0, VDD))
             values[f"rd{bit}"] = value
             values[f"so{bit}"] = so
         lines.append(f"{t:.6e} " + " ".join(f"{values[name]:.6e}" for name in names))
@@ -324,10 +327,54 @@ def test_wake_command_prints_its_checks(tmp_path):
     assert figures["vddp_at_release_v"] == pytest.approx(VDD)
 
 
+def test_rd_low_from_the_wake_to_the_first_read(tmp_path):
+    waves = wake_waves(tmp_path)
+    reads = measure.expected_reads(measure.cycles(waves, VDD), measure.preload_of("farrow", 0))
+    assert measure.rd_before_read(waves, reads, VDD) == 0
+
+
+def test_rd_high_before_the_first_read_is_counted(tmp_path):
+    path = farrow_waves(tmp_path / "w.txt", early_rd_bit=6)
+    waves = measure.Waves(path)
+    reads = measure.expected_reads(measure.cycles(waves, VDD), measure.preload_of("farrow", 0))
+    assert measure.rd_before_read(waves, reads, VDD) == 1
+
+
 def test_wake_without_cell_file_fails(tmp_path):
     path = farrow_waves(tmp_path / "w.txt")
     code = measure.main(["wake", "--waves", path, "--cells", str(tmp_path / "none.txt"), "--vdd", "1.2"])
     assert code == 2
+
+
+# ============================================================================
+# Enables rising just after an idle edge
+# ============================================================================
+
+@pytest.mark.parametrize("name, peak", [("wwl7", 0.3), ("rwl2", 0.45)])
+def test_wordline_after_the_idle_edge_is_found(tmp_path, name, peak):
+    path = farrow_waves(tmp_path / "w.txt", glitch=(name, 52e-9, peak))
+    figures = figures_of(path, "holdedge")
+    assert figures["wordline_max_v"] == pytest.approx(peak, abs=2e-3)
+    assert figures["rd_hold_fails"] == 0
+
+
+def test_wordline_before_the_idle_edge_is_not_counted(tmp_path):
+    # 45 ns lies in the cycle of edge 4, which reads
+    path = farrow_waves(tmp_path / "w.txt", glitch=("rwl2", 45e-9, 0.9))
+    assert figures_of(path, "holdedge")["wordline_max_v"] == pytest.approx(0.0)
+
+
+def test_holdedge_counts_rd_moving_and_reads(tmp_path):
+    figures = figures_of(farrow_waves(tmp_path / "w.txt", idle_flip_bit=4), "holdedge")
+    assert figures["rd_hold_fails"] == 1
+    assert figures["bits_checked"] == 32
+
+
+def test_idle_wordline_peak_without_an_idle_edge_fails(tmp_path):
+    waves = measure.Waves(farrow_waves(tmp_path / "w.txt"))
+    records = [record for record in measure.cycles(waves, VDD) if record["re"] or record["we"]]
+    with pytest.raises(measure.MeasureError):
+        measure.idle_wordline_peak(waves, records, PERIOD)
 
 
 # ============================================================================

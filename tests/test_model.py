@@ -185,6 +185,24 @@ def test_log_errors_fail():
     spice.check_log("Note: Simulation executed from .control section\n")
 
 
+def test_singular_matrix_overcome_by_gmin_stepping_passes():
+    spice.check_log("Note: Starting dynamic gmin stepping\n"
+                    "Warning: singular matrix:  check node xdut.xwdec.xrow7.n1\n\n"
+                    "Note: Dynamic gmin stepping completed\n")
+
+
+@pytest.mark.parametrize("text", [
+    "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n",
+    "Warning: singular matrix:  check node a\nNote: Starting dynamic gmin stepping\n"
+    "Note: Dynamic gmin stepping completed\n",
+    "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    "Warning: singular matrix:  check node a\n",
+])
+def test_singular_matrix_not_overcome_fails(text):
+    with pytest.raises(spice.SpiceError):
+        spice.check_log(text)
+
+
 def test_table_known_and_garbled():
     table = spice.read_table(CASES / "model_table.txt", ["i(vcell)", "v(so)"])
     assert table["scale"] == [0.0, 0.6, 1.2]

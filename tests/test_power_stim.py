@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import power_stim  # noqa: E402
 
 
-def test_level_changes_half_a_nanosecond_after_the_edge_before():
+def test_level_changes_t_h_after_the_edge_before():
     text = power_stim.pwl([0, 1, 1, 0])
     assert text == ("pwl(0 0 {tc+0*tper} 0 {tc+0*tper+tedge} {vdd}"
                     " {tc+2*tper} {vdd} {tc+2*tper+tedge} 0)")
@@ -58,8 +58,8 @@ def test_worst_read_rows_toggle_every_address_bit():
 
 def test_stimulus_holds_both_sequences():
     text = open(os.path.join(ROOT, "benches", "stim_power.inc")).read()
-    # WD0 toggles at each of the first ten edges
+    # WD0 toggles at each of the first eight edges
     wd0 = [line for line in text.splitlines() if line.startswith("VWD0 ")][0]
-    for cycle in range(9):
+    for cycle in range(7):
         assert f"{{tc+{cycle}*tper}}" in wd0
     assert power_stim.pwl([step[2] & 1 for step in power_stim.worst_sequence() + power_stim.sequence()]) in wd0
