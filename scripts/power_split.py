@@ -103,23 +103,21 @@ def split_deck(deck_text, top_path, groups):
     if include not in deck_text:
         raise SplitError("the power deck does not include spice/lavregbank.spice")
     text = deck_text.replace(include, f".include {top_path}")
-    lines = [".control"]
-    currents = []
-    for group in groups:
-        for supply in SUPPLIES:
-            if group == "header" and supply == "VDDP":
-                continue
-            name = f"{supply.lower()}_{group}"
-            currents.append(name)
-            lines.append(f"meas tran q_{name} integ i(v.xdut.v{name}) from=$&worst_from to=$&worst_to")
-            lines.append(f"let p_{name}_mw = q_{name}*p_scale")
-            lines.append(f"print p_{name}_mw")
+    names = [f"{supply.lower()}_{group}" for group in groups for supply in SUPPLIES
+             if not (group == "header" and supply == "VDDP")]
+    lines = [f".save i(v.xdut.v{name})" for name in names]
+    lines.append(".control")
+    for name in names:
+        lines.append(f"meas tran q_{name} integ i(v.xdut.v{name}) from=$&worst_from to=$&worst_to")
+        # the group's source carries its draw from the rail into the block, the
+        # opposite sign of the bench supply's current
+        lines.append(f"let p_{name}_mw = -q_{name}*p_scale")
+        lines.append(f"print p_{name}_mw")
     lines.append(".endc")
-    marker = ".end\n"
     if not text.rstrip().endswith(".end"):
         raise SplitError("the power deck does not end with .end")
     head = text[:text.rstrip().rfind(".end")]
-    return head + "\n".join(lines) + "\n" + marker
+    return head + "\n".join(lines) + "\n.end\n"
 
 
 def main(argv=None):

@@ -58,6 +58,9 @@ def test_deck_takes_the_split_top_and_prints_each_group():
     assert "i(v.xdut.vvdd_header)" in text
     assert "i(v.xdut.vvddp_latches)" in text
     assert "i(v.xdut.vvddp_header)" not in text
+    assert ".save i(v.xdut.vvddp_latches)" in text
+    # a block's draw flows into its ammeter's positive node, against the bench supply's sign
+    assert "let p_vddp_latches_mw = -q_vddp_latches*p_scale" in text
     assert text.rstrip().endswith(".end")
 
 
