@@ -174,19 +174,19 @@ def expected_reads(records, preload):
 # Figures
 # ============================================================================
 
-def check_reads(waves, reads, vdd, period, rows=None):
+def check_reads(waves, reads, vdd, period, rows=None, previous=None):
     """Bits read back correctly, and the worst access time in seconds.
 
     Each read's RD is sampled at the next rising edge (or one period after its
     own edge).  Access is taken on every bit whose value differs from the
     previous read, from the CLK edge to the bit's RD crossing VDD/2.  Bits
     are counted only for reads of the given rows (all rows by default).
+    previous is the word on RD before the first read, where the run sets it.
     """
     level = vdd / 2
     bits_ok = 0
     checked = 0
     worst = None
-    previous = None
     for index, read in enumerate(reads):
         if read["word"] is None:
             previous = None

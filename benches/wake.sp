@@ -1,23 +1,25 @@
 * wake: header release to the first correct read of retained data
 * ----------------------------------------------------------------------------
-* wake.sp    Two wakes, each reading row 15 first
+* wake.sp    Two wakes, each reading first the row it must keep
 * ----------------------------------------------------------------------------
 * Starts asleep with every row preloaded (row 15 holds W = 0xA5C3, rows 0
 * to 14 hold 0x00FF), VDDP collapsed and every input pin high, as a
 * sequencer may leave them while the macro sleeps.  SLEEP falls t_WU before
-* edge 1, CLK and WE fall and the data pins take ~W with it, and RE stays
-* high, as the use contract allows, so edge 1 reads row 15 without waiting
-* for READY.  Edge 2 writes ~W to row 15, edge 3 is idle, SLEEP rises 0.3 ns
-* after it, and the clock stops.  After tsleep the clock restarts with an
-* idle edge, SLEEP falls t_WU before the next edge, and that edge reads row
-* 15 again.  measure.py checks READY against each read edge, the wordlines
-* while READY is low, RD low from each SLEEP fall to its read edge, and
-* every cell against its expected data at the end (cells_end.inc).
+* edge 1, CLK falls and the write row and data pins take row 14 and ~W with
+* it, and RE and WE stay high, as the use contract allows, so edge 1 reads
+* row 15 without waiting for READY and writes ~W to row 14 in the last
+* access before sleep.  Edge 2 is idle, SLEEP rises 0.3 ns after it, and
+* the clock stops.  After tsleep the clock restarts with an idle edge,
+* SLEEP falls t_WU before the next edge, and that edge reads row 14.
+* measure.py checks READY against each read edge, the wordlines while READY
+* is low, RD low from each SLEEP fall to its read edge, and every cell
+* against its expected data at the end (cells_end.inc).
 *
-* The 3 us sleep lets VDDP fall to about half of VDD at ff_hot, so that the
-* second wake restarts a discharged periphery through the VDDP detector.  At
-* the cold corners VDDP hardly falls in any affordable run; there the first
-* wake, from a collapsed VDDP, is the hard one.
+* The 1 us sleep lets VDDP fall to 1.10 V at ff_hot (83 % of VDD), below
+* the VDDP detector's trip, so that the second wake restarts a discharged
+* periphery through the detector.  At the other corners VDDP hardly falls in
+* any affordable run; there the first wake, from a collapsed VDDP, is the
+* hard one.
 *
 * SLEEP leaves its source twu before the read edge's source plus tskew,
 * since the CLK pin's buffer drives the whole clock load and lags the SLEEP
@@ -29,13 +31,13 @@
 .param tedge  = 50p
 .param twu    = 8n
 .param tskew  = 0.2n
-.param tsleep = 3u
+.param tsleep = 1u
 .param t0     = 1n
 
-* edges 1 and 3 of the first clock, SLEEP's rise, second read edge
+* edges 1 and 2 of the first clock, SLEEP's rise, second read edge
 .param te1    = {t0+tper}
-.param te3    = {t0+3*tper}
-.param tup    = {te3+0.3n}
+.param te2    = {t0+2*tper}
+.param tup    = {te2+0.3n}
 .param ter    = {tup+tsleep+twu}
 .param tw1    = {te1-twu+tskew}
 .param tw2    = {ter-twu+tskew}
@@ -50,9 +52,9 @@
 * Stimulus
 * ============================================================================
 * Two bursts of clock in series after CLK's fall from its held level:
-* edges 1 to 3, then an idle edge and the second read edge.  The clock is
+* edges 1 and 2, then an idle edge and the second read edge.  The clock is
 * stopped while the macro sleeps.
-VCLK   s_clk   clk_b 0 pulse(0 {vdd} {te1} {tedge} {tedge} {tper/2-tedge} {tper} 3)
+VCLK   s_clk   clk_b 0 pulse(0 {vdd} {te1} {tedge} {tedge} {tper/2-tedge} {tper} 2)
 VCLKB  clk_b   clk_h 0 pulse(0 {vdd} {ter-tper} {tedge} {tedge} {tper/2-tedge} {tper} 2)
 VCLKH  clk_h   0     0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0)
 
@@ -63,18 +65,17 @@ VSPEED s_speed 0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} {speed*vdd})
 
 VRE    s_re    0 pwl(0 {vdd} {te1+thold} {vdd} {te1+thold+tedge} 0
 +                    {tw2} 0 {tw2+tedge} {vdd} {ter+thold} {vdd} {ter+thold+tedge} 0)
-VWE    s_we    0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0
-+                    {te1+thold} 0 {te1+thold+tedge} {vdd} {te1+tper+thold} {vdd} {te1+tper+thold+tedge} 0)
+VWE    s_we    0 pwl(0 {vdd} {te1+thold} {vdd} {te1+thold+tedge} 0)
 
-* row 15 on both ports
+* read row 15, then row 14; write row 14
 VRA3   s_ra3   0 {vdd}
 VRA2   s_ra2   0 {vdd}
 VRA1   s_ra1   0 {vdd}
-VRA0   s_ra0   0 {vdd}
+VRA0   s_ra0   0 pwl(0 {vdd} {te1+thold} {vdd} {te1+thold+tedge} 0)
 VWA3   s_wa3   0 {vdd}
 VWA2   s_wa2   0 {vdd}
 VWA1   s_wa1   0 {vdd}
-VWA0   s_wa0   0 {vdd}
+VWA0   s_wa0   0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0)
 
 * ~W = 0x5A3C from SLEEP's fall
 VWD15   s_wd15   0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0)
@@ -99,7 +100,7 @@ VWD0    s_wd0    0 pwl(0 {vdd} {tw1} {vdd} {tw1+tedge} 0)
 * ============================================================================
 * The step is left to the truncation error, up to 20 ns, so that the sleep
 * costs few points.  Clock and pin edges are breakpoints of their sources.
-* With a 5 ns limit the 3 us sleep took almost half of the run's points.
+* With a 5 ns limit a 3 us sleep took almost half of the run's points.
 
 * The operating point with VDDP collapsed found no solution at ss_cold
 * (singular matrix at a bitcell pull-up) without a shunt on every node.

@@ -85,8 +85,9 @@ the finding stands in ``signoff/pending``.
        wordline rose.
      - fatal
      - SLEEP rises only after an edge at which RE and WE were low.
-     - ``wake`` writes the inverse word to row 15 in the last cycle before
-       sleeping and reads row 15 first after waking.
+     - ``wake`` writes the inverse word to row 14 in the last access before
+       sleeping, beside the first wake's read of row 15, and reads row 14
+       first after the second wake.
    * - R7
      - The slowest read path (slow, 1.08 V, 85 C) was outside the locked
        corners.
@@ -130,12 +131,13 @@ the finding stands in ``signoff/pending``.
      - A routed clock tree delays the registers but not ``lvr_timing``, so a
        window can open on the previous cycle's row.
      - serious
-     - ``lvr_timing`` takes CLK_LEAF, the leaf of the routed clock tree
-       that clocks ``re_q`` and ``we_q``, and every transistor bench
-       simulates the routed ``lvr_ctrl`` with its extracted wire
+     - First fixed by clocking ``lvr_timing`` from the routed clock leaf
+       of ``re_q`` and ``we_q``.  The latched input stage (section 3) has
+       no clock tree: ``lvr_clock`` drives every latch, and CKE, the window
+       edge, rises after the enable latches have closed.  Every transistor
+       bench simulates the routed ``lvr_ctrl`` with its extracted wire
        capacitance (``scripts/routed_netlist.py``).
-     - Every macro bench in CI; the dummy decode delay of ``lvr_timing``
-       now starts at the leaf, about 0.2 ns after CLK at tt.
+     - Every macro bench in CI, and the rows of H2 in section 3.
    * - S2
      - VDD rising with SLEEP low could leave PWROK set with no reset, and
        precharge never returning.
@@ -214,7 +216,9 @@ blocks, with the core extracted where the bench is a macro bench.
      - minor
      - Every row is preloaded, the highest RWL and WWL between SLEEP's fall
        and READY are printed, every cell's split is checked at the end, and
-       the second sleep lasts 3 us.
+       the second sleep lets VDDP fall below the VDDP detector's trip at
+       ff_hot (1 us since the latched input stage, whose periphery leaks
+       less).
      - Project rows ``wake_wordlines`` (at most 0.2 V) and ``wake_cells``
        (at least 0.9 V) at every corner and both settings.
    * - F4
@@ -263,3 +267,130 @@ blocks, with the core extracted where the bench is a macro bench.
        cycle, with the random traffic printed beside it.
      - Locked row ``power`` at tt (``power.p_total_mw``; random traffic as
        ``power.p_random_mw``).
+
+3. Review of the landed macro and of the latched input stage
+------------------------------------------------------------
+
+The landed macro was read again with its netlists, benches, CI waveforms
+and the flow's report, and the plan of the latched input stage was then
+reviewed on its own.  The findings below were fixed in this step, and no
+requirement was eased.  Figures are from ``signoff run`` of
+``signoff/lavregbank.toml`` (run B, extracted core, periphery as
+schematic) unless a block bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Power at tt, 100 MHz, worst data was 0.435 mW against 0.4 mW, and
+       kit latches in place of the flip-flops would save only about
+       0.04 mW.
+     - serious
+     - A row of hand-written latches (``lvr_latch``) on one clock pair from
+       ``lvr_clock`` for the address and data, the enables and SPEED in
+       three kit latches of ``lvr_ctrl`` on the same clock, and the write
+       pulse from long-channel inverters with no kit delay cells.
+     - Locked row ``power`` at tt: @POWER@ mW with worst data
+       (@RANDOM@ mW random).  ``make power-split`` gives the split by
+       block (datasheet, section 5).  The latchrow bench (schematic, tt)
+       gives 46.4 uW for the whole input stage with every D toggling,
+       1.5 uW per hand-written latch against 4.0 uW for sg13g2_dllrq_1.
+   * - G2
+     - The 0.5 ns input hold of the use contract cannot be met by a
+       sequencer register of kit flip-flops without hold buffers.
+     - serious
+     - The latch clock has a small insertion delay (CKL 70 to 164 ps after
+       the CLK pin), and t_H is 0.09, 0.15 and 0.25 ns at the fast,
+       typical and slow corners, 0.03 ns below the kit flip-flop's
+       clock-to-Q.  Every macro bench changes its inputs t_H after each
+       edge (``benches/contract.inc``).
+     - Every macro bench at every corner.  latchrow (schematic, five
+       corners): the latest D change that leaves Q unchanged is 0.013 ns
+       after the CLK pin for the hand-written row and 0.080 ns for the kit
+       latch, against t_H.  t_S is not yet published, since no run has
+       been made at that edge.
+   * - G3
+     - The flow required ``lvr_ctrl``'s outputs 1.5 ns after an ideal
+       clock edge, so its slack never checked the race between the address
+       and the window enable.
+     - moderate
+     - ``flow/constraint.sdc`` times the latches against the pins'
+       t_S and t_H with the clock driver's insertion as a source latency,
+       and requires re_l, we_l and speed_l settled before the rising edge
+       less the window set-up.
+     - Locked flow rows: setup and hold slack @FLOWSS@ / @FLOWHS@ ns
+       slow and @FLOWSF@ / @FLOWHF@ ns fast, 0 route violations.  The
+       crossing corners have not been run on the new input stage, so
+       ``doc/corners.rst`` still records the first version.
+   * - G4
+     - From wake until the first read RD followed a slave powered up at
+       random.
+     - minor
+     - The slave of each output register is set to read 0 while PWROK is
+       low, and RD is driven by the isolation NOR on VDD.
+     - Project row ``wake_rd_cleared`` (no RD bit high from a SLEEP fall
+       to the first read edge) at every corner and both settings.
+   * - G5
+     - With latches, a write window open until CLK falls lets the next
+       cycle's WA and WD reach an open wordline.
+     - fatal
+     - WPULSE is set by the clock edge and cleared by its own long-channel
+       delay, so the write wordline closes long before CLK falls; the read
+       window closes at TAP.
+     - ``pattern_typical`` and ``farrow_corners``.  writepulse
+       (schematic, five corners): the far write wordline falls at most
+       1.44 ns after CKE (ss_cold), and the far cell flips at least 420 ps
+       before it.  No run with CLK high for only t_CH has been made yet.
+   * - H1
+     - A latch with its pin on a transmission gate back-powers a gated
+       VDDP from any input held high.
+     - serious
+     - Every input pin drives gates only (clocked-inverter input of
+       ``lvr_latch``, the input inverter of the kit latch, one inverter in
+       ``lvr_clock``).
+     - Locked row ``retention`` at ff_hot with every input pin high and
+       the pin current counted: @RET@ uA, of which @PINS@ nA into the
+       pins.  ``wake`` starts asleep with every input pin high at every
+       corner and both settings.
+   * - H2
+     - With the enables behind the flow's clock tree, WE rising just after
+       an idle edge reached we_l while the set pulse was high and opened a
+       write at an idle edge.
+     - serious
+     - RE, WE and SPEED are latched on CKL with no clock tree of their own,
+       and CKE, the window edge, rises two gates after CKL, 7 to 12 ps
+       after the kit latch has closed.
+     - Project rows ``idle_edge_wordlines`` (at most 0.2 V, @IDLEWL@ V)
+       and ``idle_edge_rd_hold`` (0) at ff_hot and ss_cold: RE and WE
+       rise t_H after an idle edge with a new row and data.
+   * - H3
+     - The long-channel write delay grows 17 to 37 % from ss_cold to the
+       hot corners, so a t_CH taken at ss_cold alone can be short.
+     - minor
+     - The write delay uses L = 0.6 um inverters, whose pulse is widest
+       at ss_cold (0.749 ns) and 0.72 ns at sf_hot (writepulse,
+       schematic).
+     - Not covered yet.  The runs with CLK high for only t_CH, at the
+       corner where each window binds, come with the timing contract's
+       runs and have not been made.
+   * - H4
+     - The contract had no minimum period.
+     - minor
+     - t_CYC per corner and setting goes into the use contract.
+     - Not covered yet.  The run at the minimum period comes with the
+       timing contract's runs and has not been made.
+   * - H5
+     - The first access budget put CLK to the window edge at 0.20 ns and
+       LCLK to RD at 0.20 ns at tt, where the first version took 0.41 and
+       0.30 ns.
+     - minor
+     - Budget restated at 1.28 ns at tt and 2.19 ns at ss_cold for SPEED=1.
+       LCLK drives RD through the slave gate and the isolation NOR alone.
+     - Locked rows ``access_speed1`` and ``access_speed0`` at every corner:
+       SPEED=1 @ACCTT@ ns at tt and @ACCSS@ ns at ss_cold.

@@ -317,7 +317,7 @@ def timing_deck(context, netlist):
     period = TIMING_PERIOD_NS
     first = 0.5
     second = first + period
-    stop = second + 4.5
+    stop = second + 3.5
     edge = 0.05
     clock = " ".join(f"{t:.4g}n {level}" for t, level in (
         (0, 0), (first, 0), (first + edge, v), (first + period / 2, v), (first + period / 2 + edge, 0),

@@ -144,6 +144,18 @@ def test_access_takes_the_slower_edge(tmp_path, rise, fall):
     assert figures["t_access_ns"] == pytest.approx(2.4 + 0.025, abs=0.02)
 
 
+def test_first_read_timed_against_a_given_previous_word(tmp_path):
+    # RD starts at 0 and the first read (edge 1) gives ~W, rising 1.5 ns later
+    waves = measure.Waves(farrow_waves(tmp_path / "w.txt"))
+    reads = measure.expected_reads(measure.cycles(waves, VDD), measure.preload_of("farrow", 0))[:1]
+    assert measure.check_reads(waves, reads, VDD, PERIOD)[2] is None
+    bits_ok, checked, worst = measure.check_reads(waves, reads, VDD, PERIOD, previous=0)
+    assert (bits_ok, checked) == (16, 16)
+    assert worst == pytest.approx(1.5e-9 + 0.025e-9, abs=0.02e-9)
+    # with the read's own word as the previous one no bit moves
+    assert measure.check_reads(waves, reads, VDD, PERIOD, previous=WORD ^ 0xFFFF)[2] is None
+
+
 def test_wrong_bit_is_counted(tmp_path):
     figures = figures_of(farrow_waves(tmp_path / "w.txt", corrupt_bit=5))
     assert figures["bits_ok"] == 31
