@@ -18,6 +18,7 @@
 
 .include spice/lavregbank.spice
 .include benches/macro_pins.inc
+.include benches/macro_options.inc
 .include benches/supplies.inc
 .include benches/awake.inc
 .include benches/preload_power.inc

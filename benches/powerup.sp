@@ -23,6 +23,7 @@
 
 .include spice/lavregbank.spice
 .include benches/macro_pins.inc
+.include benches/macro_options.inc
 
 * ============================================================================
 * Supplies, ramped from 0 V

@@ -44,6 +44,7 @@
 
 .include spice/lavregbank.spice
 .include benches/macro_pins.inc
+.include benches/macro_options.inc
 .include benches/supplies.inc
 .include benches/preload_wake.inc
 .ic v(xdut.vddp)=0

@@ -53,6 +53,7 @@ def deck(header, netlist, vdd):
         f".include {netlist}",
         f".include {ROOT}/spice/lavregbank.spice",
         f".include {ROOT}/benches/macro_pins.inc",
+        f".include {ROOT}/benches/macro_options.inc",
         f".include {ROOT}/benches/supplies.inc",
         f".include {ROOT}/benches/awake.inc",
         *preload.ic_lines(contents()),
