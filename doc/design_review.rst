@@ -104,8 +104,9 @@ the finding stands in ``signoff/pending``.
      - serious
      - pattern runs as two halves in parallel.  farrow, pattern and power
        start awake, with the PWROK latch set by ``.ic``; farrow is four
-       edges long; the model's whole-macro access run is 22.5 ns; the step
-       is left to the truncation error up to 200 ps.
+       edges long; the model's whole-macro access run is one read of 11 ns;
+       the step is left to the truncation error up to 1 ns, and the
+       whole-macro benches take a relative tolerance of 2e-4.
      - The CPU time of a full-macro run and the CI wall time are recorded in
        the README (section Simulation cost).
    * - R9
@@ -271,12 +272,12 @@ blocks, with the core extracted where the bench is a macro bench.
 3. Review of the landed macro and of the latched input stage
 ------------------------------------------------------------
 
-The landed macro was read again with its netlists, benches, CI waveforms
-and the flow's report, and the plan of the latched input stage was then
-reviewed on its own.  The findings below were fixed in this step, and no
-requirement was eased.  Figures are from ``signoff run`` of
+The findings below come from a reading of the landed macro and of the plan
+of its latched input stage (lavregbank design review, "Review of the landed
+macro and of the latched input stage").  Each was fixed with the latched
+input stage, and no requirement was eased.  Figures are from ``signoff run`` of
 ``signoff/lavregbank.toml`` (run B, extracted core, periphery as
-schematic) unless a block bench is named.
+schematic) on commit f4f4bdb unless a block bench is named.
 
 .. list-table::
    :header-rows: 1
@@ -296,8 +297,8 @@ schematic) unless a block bench is named.
        ``lvr_clock`` for the address and data, the enables and SPEED in
        three kit latches of ``lvr_ctrl`` on the same clock, and the write
        pulse from long-channel inverters with no kit delay cells.
-     - Locked row ``power`` at tt: @POWER@ mW with worst data
-       (@RANDOM@ mW random).  ``make power-split`` gives the split by
+     - Locked row ``power`` at tt: 0.289 mW with worst data
+       (0.257 mW random).  ``make power-split`` gives the split by
        block (datasheet, section 5).  The latchrow bench (schematic, tt)
        gives 46.4 uW for the whole input stage with every D toggling,
        1.5 uW per hand-written latch against 4.0 uW for sg13g2_dllrq_1.
@@ -311,9 +312,9 @@ schematic) unless a block bench is named.
        clock-to-Q.  Every macro bench changes its inputs t_H after each
        edge (``benches/contract.inc``).
      - Every macro bench at every corner.  latchrow (schematic, five
-       corners): the latest D change that leaves Q unchanged is 0.013 ns
-       after the CLK pin for the hand-written row and 0.080 ns for the kit
-       latch, against t_H.  t_S is not yet published, since no run has
+       corners, ``make blocks``): the hold time is at most 0.013 ns after
+       the CLK pin for the hand-written row and 0.080 ns for the kit
+       latch, against t_H of 0.09 to 0.25 ns.  t_S is not yet published, since no run has
        been made at that edge.
    * - G3
      - The flow required ``lvr_ctrl``'s outputs 1.5 ns after an ideal
@@ -324,8 +325,8 @@ schematic) unless a block bench is named.
        t_S and t_H with the clock driver's insertion as a source latency,
        and requires re_l, we_l and speed_l settled before the rising edge
        less the window set-up.
-     - Locked flow rows: setup and hold slack @FLOWSS@ / @FLOWHS@ ns
-       slow and @FLOWSF@ / @FLOWHF@ ns fast, 0 route violations.  The
+     - Locked flow rows: setup and hold slack 0.077 / 0.143 ns
+       slow and 0.320 / 0.073 ns fast, 0 route violations.  The
        crossing corners have not been run on the new input stage, so
        ``doc/corners.rst`` still records the first version.
    * - G4
@@ -355,7 +356,7 @@ schematic) unless a block bench is named.
        ``lvr_latch``, the input inverter of the kit latch, one inverter in
        ``lvr_clock``).
      - Locked row ``retention`` at ff_hot with every input pin high and
-       the pin current counted: @RET@ uA, of which @PINS@ nA into the
+       the pin current counted: 1.10 uA, of which 1.8 nA into the
        pins.  ``wake`` starts asleep with every input pin high at every
        corner and both settings.
    * - H2
@@ -366,7 +367,7 @@ schematic) unless a block bench is named.
      - RE, WE and SPEED are latched on CKL with no clock tree of their own,
        and CKE, the window edge, rises two gates after CKL, 7 to 12 ps
        after the kit latch has closed.
-     - Project rows ``idle_edge_wordlines`` (at most 0.2 V, @IDLEWL@ V)
+     - Project rows ``idle_edge_wordlines`` (at most 0.2 V, 0.023 V)
        and ``idle_edge_rd_hold`` (0) at ff_hot and ss_cold: RE and WE
        rise t_H after an idle edge with a new row and data.
    * - H3
@@ -393,4 +394,4 @@ schematic) unless a block bench is named.
      - Budget restated at 1.28 ns at tt and 2.19 ns at ss_cold for SPEED=1.
        LCLK drives RD through the slave gate and the isolation NOR alone.
      - Locked rows ``access_speed1`` and ``access_speed0`` at every corner:
-       SPEED=1 @ACCTT@ ns at tt and @ACCSS@ ns at ss_cold.
+       SPEED=1 1.25 ns at tt and 2.15 ns at ss_cold.

@@ -377,7 +377,9 @@ The clock network alone costs about 0.036 mW, nearly all of the 0.04 mW
 that the first cut had left below the limit.  Meeting the row needs fewer
 or cheaper input registers than the kit's flip-flop gives, or less write
 bitline capacitance, which is a change of the architecture and was not made
-in this step.  The row stands unmet in ``signoff/pending`` with 0.435 mW.
+in this step.  The row stood unmet in ``signoff/pending`` with 0.435 mW
+until the latched input stage replaced the flip-flops and the delay cells
+(datasheet, section 5).
 
 31. Tighter floorplan refused by the power grid
 -----------------------------------------------
@@ -388,3 +390,59 @@ copy).  Each stopped at the power grid (PDN-0185): the stock grid's
 TopMetal straps need more width than the smaller core had (44.6 and 52.9 um
 against 53.6 um).  The utilisation stays at 35 %, and the wire capacitance
 of the routed block is what the power figure of entry 30 carries.
+
+32. Enable reset lost in synthesis
+----------------------------------
+
+The first synthesis of the latched ``lvr_ctrl`` read the RTL with
+``read_slang``, which turned the reset of the ``always_latch`` into logic
+in front of a plain latch, so ``rst_n`` never reached RESET_B of the kit
+latch and ``re_l`` and ``we_l`` were not held clear while PWROK was low.
+``scripts/logic.tcl`` and the stock flow now read the RTL with Yosys' own
+Verilog reader, which keeps the reset on the latch, and all three latches
+map to sg13g2_dllrq_1.
+
+33. Power grid refused the three-latch block
+--------------------------------------------
+
+With only three latches and a tie cell, the stock flow stopped at the
+power grid (PDN-0185), because the platform grid's TopMetal1 straps need a
+core over 53.6 um wide.  ``flow/pdn.tcl`` keeps the Metal1 cell rails and
+narrow TopMetal1 straps with a 2 um core margin, and the block routes with
+0 violations.
+
+34. Retention tripled by a floating replica bitline
+---------------------------------------------------
+
+The first retention run of the latched input stage (``signoff sim`` of
+retention at ff_hot, every input pin high, extracted core) drew 3.81 uA,
+and 3.09 uA with the pins low, against 1.15 uA before.  The new periphery
+leaks less, so the gated VDDP settled at 0.39 to 0.42 V instead of 0.10 V,
+and the replica bitline, which follows VDDP, sat near the NMOS threshold at
+the input of the header's ``rrbl_bad`` inverter on VDD, which then
+conducted through both devices.  The inverter's pull-down now has a series
+NMOS gated by ``sleep_b``, off while asleep, when the set condition is
+blocked anyway.  The same run then gave 1.10 uA, of which 1.8 nA flows into
+the input pins.
+
+35. Looser solver tolerances stopped the macro runs
+---------------------------------------------------
+
+To cut CI time the whole-macro benches were tried with looser tolerances
+than the ``reltol=1e-4`` of ``signoff/lavregbank.toml`` and ngspice's
+``trtol`` of 7 (farrow decks run by hand, one thread each).
+
+- Relative tolerance: farrow at tt, SPEED=1, took 192 s at 1e-4 and gave
+  1.247 ns of access, 134 s and 1.262 ns at 5e-4, and stopped at 32 ns on
+  a time step too small at 1e-3.  At ss_cold 5e-4 stopped the same way,
+  and 2e-4 saved only 16 % (196 s against 234 s).
+- Truncation-error tolerance: ``trtol=20`` with a 1 ns step limit took
+  farrow at tt, SPEED=0, from 212 s to 156 s and moved its access from
+  1.453 to 1.460 ns, but in the next sign-off run farrow at ss_cold,
+  SPEED=0, and wake at sf_hot, SPEED=0, stopped on a time step too small.
+
+Each stop named the header's ``sleep_b``, a static node, 1 to 2 ns after a
+read edge.  The macro benches now take a relative tolerance of 2e-4 and
+ngspice's own truncation-error tolerance (``benches/macro_options.inc``),
+with which a whole sign-off run of the macro stopped nowhere, and the block
+benches keep 1e-4.

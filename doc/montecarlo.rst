@@ -18,14 +18,14 @@ The following table gives both.
 ==========================  ============  ============
 Figure                      Monte Carlo   Model
 ==========================  ============  ============
-Read margin mean (mV)       560.7         558.5       
-Read margin sigma (mV)      8.52          10.88       
-Read margin minimum (mV)    538.9         525.9       
-Failed reads                0             8.43e-14    
+Read margin mean (mV)       560.9         558.5       
+Read margin sigma (mV)      9.97          10.88       
+Read margin minimum (mV)    533.4         525.9       
+Failed reads                0             1.24e-12    
 ==========================  ============  ============
 
 The model's minimum is its mean less 3 sigma, and its failed reads are
-200 times its failure probability per bit read (4.21e-16).
+200 times its failure probability per bit read (6.18e-15).
 
 2. Commands
 -----------
