@@ -12,10 +12,12 @@ The circuit is hand-written SPICE on sg13_lv devices, 1.08 to 1.32 V and -40 to
 85 C. The core (the 16 by 16 array, the replica column with its two
 discharge groups, the dummy rows under the replica wordlines and the
 precharge row) is drawn by a gdstk script, passes the kit's DRC and LVS, and
-is simulated as extracted in every macro bench.  The input registers
-(`lvr_ctrl`) are RTL, placed and routed by the kit's stock OpenROAD flow and
-simulated as the routed cells with their extracted wire capacitance.  The
-rest of the periphery is schematic, with the wire loads of its own
+is simulated as extracted in every macro bench.  The inputs pass through
+latches that are transparent while CLK is low: a hand-written row for the
+addresses and data, and three kit latches for RE, WE and SPEED in
+`lvr_ctrl`, which is RTL placed and routed by the kit's stock OpenROAD flow
+and simulated as the routed cells with their extracted wire capacitance.
+The rest of the periphery is schematic, with the wire loads of its own
 netlists.  A Python model of the read path, fitted from block simulations
 at each corner, predicts access time and read failure probability.
 
@@ -23,17 +25,17 @@ at each corner, predicts access time and read failure probability.
 
 ```
  SLEEP ──► lvr_header ── VDDP ──► periphery            CLAMP, ISO, PWROK, READY (set-only latch on VDD)
- CLK RE RA WE WA WD SPEED
+ CLK ──► lvr_clock ── CKL, CKLB (latch clock pair), CKE (window edge)
+ RE WE SPEED ──► lvr_ctrl (kit latches, reset by PWROK)      ──► re_l we_l speed_l
+ RA WA WD    ──► lvr_latch x24 (transparent while CLK low)   ──► ra_l wa_l wd_l
    │
- lvr_ctrl (routed std-cell registers) ──► ra_q re_q wa_q we_q wd_q speed_q, CLK_LEAF
-   │
-   ├─► lvr_timing ── RDEN, WREN, PRE_N, LCLK ◄── TAP ── lvr_replica (replica WL driver, tap select, detector)
+   ├─► lvr_timing ── RDEN, WPULSE, PRE_N, LCLK ◄── TAP ── lvr_replica (replica WL driver, tap select, detector)
    ├─► lvr_decoder (read)  ── RWL[15:0] ─┐                         │ RRWL, RRBL
    ├─► lvr_decoder (write) ── WWL[15:0] ─┤                         ▼
    └─► lvr_wrdrv x16 ── WBL/WBLB[15:0] ──► lvr_core: 16x16 lvr_bitcell, replica column and dummy row,
                                             precharge row of 17 lvr_precharge ── SO[15:0]
                                                      ▼
-                                 lvr_readout x16 (latch, isolation NOR on VDD) ──► RD[15:0]
+                                 lvr_readout x16 (register, cleared by PWROK, isolation NOR on VDD) ──► RD[15:0]
 ```
 
 VDD is always on and feeds the bitcells, the header, the wordline clamps, the
@@ -44,11 +46,20 @@ wire chains, as the schematic of the drawn core, and the same script writes
 the read-path slice of the readpath bench with estimated chains.
 `layout/draw_core.py` draws the core from one bitcell and one precharge cell
 (`make layout`). `rtl/lvr_ctrl.sv` is placed and routed by the kit's stock
-OpenROAD flow (`make flow`, `flow/`), and `scripts/routed_netlist.py` writes
-the routed block as SPICE with each net's extracted capacitance and an
-extra port, CLK_LEAF, on the clock-tree leaf that clocks `re_q` and `we_q`.
-`lvr_timing` takes its clock from that leaf, so its dummy decode delay
-starts when the input registers are clocked.
+OpenROAD flow with no clock tree of its own (`make flow`, `flow/`), and
+`scripts/routed_netlist.py` writes the routed block as SPICE with each net's
+extracted capacitance.
+
+Every input latch is transparent while CLK is low, so the next row is
+decoded before the rising edge, and the edge only fires the windows.
+`lvr_clock` drives the latch clock pair from one inverter pair, with about
+100 ps of insertion at tt, and gives the window edge CKE two gates after CKL,
+once the kit latches of RE and WE have closed.  Every latch takes its pin on
+a gate, so an input held high while the periphery is gated cannot feed
+VDDP.  The address and data latches carry no reset, since only the enables,
+which PWROK clears, can open a wordline.  CKE sets the read window through a short pulse gated by re_l, and
+the write pulse through one gated by we_l.  The write pulse is cleared by
+long-channel inverters of its own, long before CLK falls.
 
 A read is timed by the replica. The replica wordline leaves through a copy of
 the decoder's whole enable path and runs over a dummy row of read-access gates
@@ -57,8 +68,10 @@ cell-size read devices: 3 stacks of 8 (0.75 of a cell's read current) for
 SPEED=1 and 3 stacks of 14 (0.43) for SPEED=0. When the replica bitline
 crosses its detector, a copy of the sense inverter, LCLK rises two gates
 later and is the sampling edge of the 16 master-slave output registers, so RD
-changes once per read. The detector-to-LCLK delay (91 to 238 ps over the
-corners) is part of the read timing and is written in `lvr_timing`.
+changes once per read. The detector-to-LCLK delay (96 to 250 ps over the
+corners, readpath bench) is part of the read timing and is written in
+`lvr_timing`.  The output registers are cleared while PWROK is low, so RD is
+0 from wake until the first read.
 
 ## 2 Pins and use contract
 
@@ -72,7 +85,7 @@ The macro has the following pins.
 | WE, WA[3:0], WD[15:0] | in | VDDP | write enable, row and data |
 | SPEED | in | VDDP | 1 short tap, 0 long tap, changed only in an idle cycle |
 | SLEEP | in | VDD | 1 gates the periphery; rises just after an idle edge, falls at least t_WU before the first access |
-| RD[15:0] | out | VDD | read data, held until the next read, 0 while isolated |
+| RD[15:0] | out | VDD | read data, held until the next read, 0 while isolated and from wake until the first read |
 | READY | out | VDD | 1 once the periphery is powered and reset |
 
 The sequencer must keep to these rules:
@@ -95,46 +108,51 @@ The sequencer must keep to these rules:
   the edge that the release rule above allows.
 - A read and a write in the same cycle target different rows.
 - SPEED changes only in an idle cycle.
-- Inputs change between 0.5 ns and 3.0 ns after the rising CLK edge at the
-  pins, as from registers on the same clock.  The 0.5 ns hold covers the
-  input registers' clock tree (about 0.2 ns at tt), and the flow times both
-  bounds at its slow and fast corners.  The benches change their inputs
-  0.5 ns after the edge, other than RE and WE rising with SLEEP's fall,
-  while PWROK still holds their registers in reset.
+- Inputs are stable from t_S before to t_H after the rising CLK edge at
+  the pins, and may change at any other time.  t_H is 0.09 ns at the fast
+  corner, 0.15 ns at tt and 0.25 ns at the slow ones, 0.03 ns below the
+  clock-to-Q of the kit's sg13g2_dfrbpq_1 into 5 fF, so a sequencer register
+  on the same edge holds it without hold buffers
+  (`benches/contract.inc`).  Every macro bench changes its inputs t_H after
+  each edge.  t_S, the shortest CLK high and low times and the minimum
+  period are not yet published, because no run has been made at those
+  edges.  The benches keep CLK at a 50 % duty cycle at 100 MHz (SPEED=1)
+  and 50 MHz (SPEED=0).
 
 ## 3 Results
 
 The table follows the datasheet (`doc/datasheet.rst`), which gives every
-figure by corner.  The figures come from one whole sign-off run of both
-configurations on commit b562de4 (run A), in which every macro bench
-simulates the extracted core (capacitance only), the routed `lvr_ctrl` with
-its extracted wire capacitance and the rest of the periphery as schematic.
-readpath, replica_ratio, writemargin and holdsnm are block benches on the
-schematic.
+figure by corner.  The figures come from one whole sign-off run of
+`signoff/lavregbank.toml` on commit f4f4bdb (run B), in which every macro
+bench simulates the extracted core (capacitance only), the routed
+`lvr_ctrl` with its extracted wire capacitance and the rest of the
+periphery as schematic.  readpath, replica_ratio, writemargin and holdsnm
+are block benches on the schematic.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| access_speed1 | at most 4.0 ns | 3.13 ns, extracted core | ss_cold |
-| access_speed0 | at most 9.0 ns | 3.60 ns, extracted core | ss_cold |
+| access_speed1 | at most 4.0 ns | 2.15 ns, extracted core (1.25 ns at tt) | ss_cold |
+| access_speed0 | at most 9.0 ns | 2.62 ns, extracted core | ss_cold |
 | farrow_corners | at least 32 bits | 32 at every corner, both settings | all five |
 | pattern_typical | 256 bits each half | 256 and 256 | tt |
-| power | at most 0.4 mW | 0.435 mW with worst data (random traffic 0.367 mW), **not met** | tt |
-| retention | at most 6 uA | 1.15 uA | ff_hot |
-| wake | at most 20 ns | 11.42 ns | ss_cold, SPEED=0 |
+| power | at most 0.4 mW | 0.289 mW with worst data (random traffic 0.257 mW) | tt |
+| retention | at most 6 uA | 1.10 uA, every input pin high, pin current included | ff_hot |
+| wake | at most 20 ns | 10.38 ns | ss_cold, SPEED=0 |
 | write_margin | at least 100 mV, mean less 3 sigma | 266.0 mV over 40 samples, schematic | ss_cold |
-| model_access | within 10 % | 1.62 % (model against the extracted core) | ss_cold |
-| read_fail_speed1 / speed0 (stretch) | below 1e-6 | 4.2e-16 / 4.6e-39 per bit read, model | ss_cold, 1.08 V |
+| model_access | within 10 % | 2.72 % (model against the extracted core) | ss_cold |
+| read_fail_speed1 / speed0 (stretch) | below 1e-6 | 6.2e-15 / 9.4e-17 per bit read, model | ss_cold, 1.08 V |
 | logic_bench / logic_reset | 0 | 0 / 0 | Icarus |
 | flow_routing | 0 violations | 0 | routed lvr_ctrl |
-| flow setup / hold, slow | at least 0 ns | 0.628 / 0.110 ns | slow library, 5 % derate |
-| flow setup / hold, fast | at least 0 ns | 1.076 / 0.167 ns | fast library, 5 % derate |
-| swing_ratio (project) | at least 1.4 | 1.003 to 1.028, **not met** | all five |
+| flow setup / hold, slow | at least 0 ns | 0.077 / 0.143 ns | slow library, 5 % derate |
+| flow setup / hold, fast | at least 0 ns | 0.320 / 0.073 ns | fast library, 5 % derate |
+| idle_edge_wordlines (project) | at most 0.2 V | 0.023 V | ff_hot, ss_cold |
+| wake_rd_cleared (project) | 0 | 0 | all five, both settings |
+| swing_ratio (project) | at least 1.4 | 1.003 to 1.026, **not met** | all five |
 | far_row_discharge (core) | at most 0.75 ns | 0.517 ns, extracted core alone | ss_cold |
 
-Every other project row of `signoff/lavregbank.toml` was met in run A.  The
-two rows that are not met stand in `signoff/pending`, each with its reason
-and best figure, and CI prints that list.  The four planted faults were
-caught.
+Every other project row of `signoff/lavregbank.toml` was met in run B.  The
+row that is not met stands in `signoff/pending` with its reason and best
+figure, and CI prints that list.  The four planted faults were caught.
 
 ## 4 Use
 
@@ -156,15 +174,19 @@ signoff's drawn checks and its extraction on it (`signoff/core.toml`).
 
 `make model CORNER=ss TEMP=-40` fits the read-path model (`model/`) at one
 corner, sets its access time beside a transistor run and prints the failure
-probability and its curve against supply.  `make montecarlo` runs 200
-fixed-seed samples of the readpath bench at ss_cold, SPEED=1, and writes
-`doc/montecarlo.rst` beside the model's figure.  `make flow` runs the kit's
-stock OpenROAD flow on `lvr_ctrl` (`flow/`), and `make routed` writes the
-routed block as SPICE with its wire capacitance and the clock leaf for
-`lvr_timing`.  `bash tb/run_logic.sh` runs the self-checking logic bench
-and the reset test in Icarus.  `make layout-plot`, and
-`scripts/plot_datasheet.py` on a sign-off run's `spec/values.csv` and a
-failprob run's curve, draw the datasheet's plots.
+probability at 1.08, 1.20 and 1.32 V (`model/curve.toml`); the sign-off run
+takes failprob at 1.08 V alone, where its rows are.  `make montecarlo` runs
+200 fixed-seed samples of the readpath bench at ss_cold, SPEED=1, and writes
+`doc/montecarlo.rst` beside the model's figure.  `make power-split` runs
+the power bench on a copy of the top in which every block draws its supply
+through a zero-volt source, and prints each block's power.  `make blocks`
+runs the block benches of the latch row (hold, set-up and power) and of the
+write pulse at the five locked corners.  `make flow` runs the kit's stock
+OpenROAD flow on `lvr_ctrl` (`flow/`), and `make routed` writes the routed
+block as SPICE with its wire capacitance.  `bash tb/run_logic.sh` runs the
+self-checking logic bench and the reset test in Icarus.  `make
+layout-plot`, and `scripts/plot_datasheet.py` on a sign-off run's
+`spec/values.csv` and a failprob run's curve, draw the datasheet's plots.
 
 The sign-off tool `signoff` is needed. It comes with the machine and is not
 part of this project. Its last line says whether the macro is signed off, and
@@ -173,30 +195,29 @@ that failed stands in `signoff/pending`.
 
 ## 5 Simulation cost
 
-Run A (`signoff run` of `signoff/lavregbank.toml` and then of
-`signoff/core.toml` with one ngspice run on each of eight cores, after
-`make all`) took 41 minutes for the rows, 18 minutes for the three planted
-faults of the macro and 1 minute for the core, about 60 minutes in all.
-That is twice the specification's aim of 30 minutes.  The two halves of
-the checkerboard (about 14 minutes each) and the power run (about 20
-minutes, 201 ns of the whole macro) set the rows' wall time, and the
-tap-select fault reruns the model bench at all five corners.  `.ci/run` on
-a clean clone of commit 9b38d4a with an empty HOME took 3681 s (61
-minutes), ended SIGNOFF PASS for the core and SIGNOFF OPEN for the macro,
-and gave the same figures as run A.
+`.ci/run` on a clean clone of commit d814b21 with an empty HOME (`time
+bash .ci/run`) took 23.0 minutes of wall time (1377 s) and 142.5 CPU
+minutes (user plus system) on eight cores, ended SIGNOFF PASS for the core
+and SIGNOFF OPEN for the macro, with the swing ratio as its one open row,
+and gave the same figures as run B.  Run B alone, `signoff run` of
+`signoff/lavregbank.toml` with one ngspice run on each of eight cores,
+took 20.3 minutes and 136.7 CPU minutes.  The checkerboard's two halves
+(about 11 minutes each) set the wall time.
 
-One farrow run of the macro with the extracted core takes about 5 CPU
-minutes at tt, one model run about 6 CPU minutes (3.3 of them for its
-transistor access run), one failprob run about 6 CPU minutes, one readpath
-margin run about 5 CPU seconds and one of its weakest-cell searches about
-80 CPU seconds.  The stock flow of `lvr_ctrl` takes under a minute.  The
-solver options are `method=gear reltol=1e-4 noopiter klu` from
-`signoff/lavregbank.toml`.
+The whole-macro benches run at a relative tolerance of 2e-4
+(`benches/macro_options.inc`) and the block benches at the 1e-4 of
+`signoff/lavregbank.toml` (`method=gear reltol=1e-4 noopiter klu`).  At
+that tolerance one farrow run of the macro takes about 3 CPU minutes, one
+wake run about 3.5, one model run about 3, one failprob run about 2, one
+readpath margin run about 4 CPU seconds and one of its weakest-cell
+searches about 60 CPU seconds.  failprob takes 1.08 V alone in CI, and its
+curve against supply is `make model`'s.  The stock flow of `lvr_ctrl`
+takes under a minute.
 
 ## 6 Documents
 
 - `doc/datasheet.rst`: the datasheet.
-- `doc/design_review.rst`: faults found in the plan and in the first cut, and the run that covers each.
+- `doc/design_review.rst`: faults found in the plan, in the first cut and in the landed macro, and the run that covers each.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/corners.rst`: the crossing-corner record.
 - `doc/montecarlo.rst`: the read-path Monte Carlo beside the model.
