@@ -284,12 +284,17 @@ def bits(word):
     return [word >> bit & 1 for bit in range(COLUMNS)]
 
 
-def array_preloads():
-    """Core .ic lines: the farrow word in row 15, its inverse in row 0, leaking rows between."""
+def read_contents():
+    """The farrow word in row 15, its inverse in row 0, leaking rows between."""
     contents = {row: measure.LEAK_WORD for row in range(1, ROWS - 1)}
     contents[0] = WORD ^ measure.ONES
     contents[ROWS - 1] = WORD
-    return [line.replace("xdut.", "") for line in preload.ic_lines(contents)]
+    return contents
+
+
+def array_preloads():
+    """Core .ic lines of read_contents, for decks that hold the core at their top."""
+    return [line.replace("xdut.", "") for line in preload.ic_lines(read_contents())]
 
 
 def read_port_nodes():

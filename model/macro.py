@@ -13,7 +13,7 @@ crossing by the same code as farrow's.
 import sys
 from pathlib import Path
 
-from model import spice
+from model import blocks, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -25,12 +25,6 @@ FIRST_EDGE_NS = 1.0
 # one period after the edge, past where measure.py samples the read's RD
 STOP_NS = FIRST_EDGE_NS + PERIOD_NS
 ROW = measure.WORDS - 1
-
-
-def contents():
-    rows = {row: measure.LEAK_WORD for row in range(1, ROW)}
-    rows.update({0: measure.FARROW_WORD ^ measure.ONES, ROW: measure.FARROW_WORD})
-    return rows
 
 
 def register_lines(vdd, word):
@@ -56,7 +50,7 @@ def deck(header, netlist, vdd):
         f".include {ROOT}/benches/macro_options.inc",
         f".include {ROOT}/benches/supplies.inc",
         f".include {ROOT}/benches/awake.inc",
-        *preload.ic_lines(contents()),
+        *preload.ic_lines(blocks.read_contents()),
         *register_lines(vdd, measure.FARROW_WORD ^ measure.ONES),
         "",
         f"VCLK   s_clk   0 pulse(0 {vdd} {t0}n {edge}n {edge}n {tper / 2 - edge:.4g}n {tper}n)",
@@ -85,7 +79,7 @@ def access(folder, header, netlist, vdd):
     try:
         waves = measure.Waves(Path(folder) / "waves.txt")
         records = measure.cycles(waves, vdd)
-        reads = measure.expected_reads(records, contents())
+        reads = measure.expected_reads(records, blocks.read_contents())
         bits_ok, checked, worst = measure.check_reads(waves, reads, vdd, PERIOD_NS * 1e-9, rows={ROW},
                                                       previous=measure.FARROW_WORD ^ measure.ONES)
     except measure.MeasureError as error:
