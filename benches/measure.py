@@ -544,11 +544,11 @@ def main(argv=None):
             if args.bench == "farrow":
                 figures["t_access_ns"] = worst * 1e9 if worst is not None else 99.0
                 figures["so_hold_fails"] = so_hold_fails(waves, reads, vdd, 50e-12)
+            if args.bench in ("farrow", "holdedge"):
                 figures["rd_hold_fails"] = rd_hold_fails(waves, records, reads, vdd, period)
             if args.bench in ("pattern", "power"):
                 figures["ready_drops"] = ready_drops(waves, vdd, records[0]["edge"])
             if args.bench == "holdedge":
-                figures["rd_hold_fails"] = rd_hold_fails(waves, records, reads, vdd, period)
                 figures["wordline_max_v"] = idle_wordline_peak(waves, records, period)
 
         if args.bench == "wake":
