@@ -106,8 +106,12 @@ The sequencer must keep to the following rules.
   the pins and may change at any other time.  t_H is 0.09 ns at the fast
   corner, 0.15 ns at tt and 0.25 ns at the slow corners, 0.03 ns below the
   clock-to-Q of the kit's sg13g2_dfrbpq_1 into 5 fF, so a sequencer
-  register on the same clock edge needs no hold buffers.  SPEED changes
-  only in an idle cycle.
+  register on the same clock edge needs no hold buffers.  t_H holds with
+  CLK driven as in the benches, by a kit sg13g2_buf_2 at VDD from a 50 ps
+  source edge.  The latches close on a clock taken from the CLK pin
+  through two inverters, so a slower CLK edge needs a longer hold: at the
+  fast corner an RE or WE that changes t_H after a slow CLK edge can be
+  taken in that cycle.  SPEED changes only in an idle cycle.
 - SLEEP rises only within 1 ns after a rising CLK edge at which RE and WE
   were low, so the last access has closed its write pulse and its RD is
   valid.

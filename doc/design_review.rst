@@ -395,3 +395,9 @@ schematic) on commit f4f4bdb unless a block bench is named.
        LCLK drives RD through the slave gate and the isolation NOR alone.
      - Locked rows ``access_speed1`` and ``access_speed0`` at every corner:
        SPEED=1 1.25 ns at tt and 2.15 ns at ss_cold.
+   * - H6
+     - t_H named no CLK edge; a slower edge delays CKL and needs a longer
+       hold at the fast corner.
+     - moderate
+     - The use contract names the CLK edge for t_H.
+     - latchrow, five corners, CLK as named.  No slower-edge run.

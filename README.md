@@ -113,11 +113,15 @@ The sequencer must keep to these rules:
   corner, 0.15 ns at tt and 0.25 ns at the slow ones, 0.03 ns below the
   clock-to-Q of the kit's sg13g2_dfrbpq_1 into 5 fF, so a sequencer register
   on the same edge holds it without hold buffers
-  (`benches/contract.inc`).  Every macro bench changes its inputs t_H after
-  each edge.  t_S, the shortest CLK high and low times and the minimum
-  period are not yet published, because no run has been made at those
-  edges.  The benches keep CLK at a 50 % duty cycle at 100 MHz (SPEED=1)
-  and 50 MHz (SPEED=0).
+  (`benches/contract.inc`).  t_H holds with CLK driven as in the benches,
+  by a kit sg13g2_buf_2 at VDD from a 50 ps source edge.  The latches close
+  on a clock taken from the CLK pin through two inverters, so a slower CLK
+  edge needs a longer hold: at the fast corner an RE or WE that changes t_H
+  after a slow CLK edge can be taken in that cycle.  Every macro bench
+  changes its inputs t_H after each edge.  t_S, the shortest CLK high and
+  low times and the minimum period are not yet published, because no run
+  has been made at those edges.  The benches keep CLK at a 50 % duty cycle
+  at 100 MHz (SPEED=1) and 50 MHz (SPEED=0).
 
 ## 3 Results
 
