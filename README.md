@@ -199,14 +199,14 @@ that failed stands in `signoff/pending`.
 
 ## 5 Simulation cost
 
-`.ci/run` on a clean clone of commit d814b21 with an empty HOME (`time
-bash .ci/run`) took 23.0 minutes of wall time (1377 s) and 142.5 CPU
+`.ci/run` on a clean clone of commit c100c52 with an empty HOME (`time
+bash .ci/run`) took 23.5 minutes of wall time (1408 s) and 148.3 CPU
 minutes (user plus system) on eight cores, ended SIGNOFF PASS for the core
 and SIGNOFF OPEN for the macro, with the swing ratio as its one open row,
-and gave the same figures as run B.  Run B alone, `signoff run` of
-`signoff/lavregbank.toml` with one ngspice run on each of eight cores,
-took 20.3 minutes and 136.7 CPU minutes.  The checkerboard's two halves
-(about 11 minutes each) set the wall time.
+and gave the figures of run B in every row of the table of section 3.
+Run B alone, `signoff run` of `signoff/lavregbank.toml` with one ngspice
+run on each of eight cores, took 20.3 minutes and 136.7 CPU minutes.
+The checkerboard's two halves (about 11 minutes each) set the wall time.
 
 The whole-macro benches run at a relative tolerance of 2e-4
 (`benches/macro_options.inc`) and the block benches at the 1e-4 of
